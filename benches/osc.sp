@@ -1,0 +1,21 @@
+* osc  whole oscillator from a supply ramp, code 4
+* ---------------------------------------------------------------------------
+* osc.sp  start-up and settled figures of the whole circuit
+* ---------------------------------------------------------------------------
+
+.param vdd=3.3 vmid=1.65 code=4 iref=100n
+.include harness.spice
+
+.control
+save vsup#branch v(io_i) v(io_q) v(vmid0) v(xdut.a)
+tran 50n 1.8m 0 50n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+let iout_q = (v(io_q) - v(vmid0))/1k
+let idd = -vsup#branch
+let v_a = v(xdut.a)
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat iout_i iout_q idd v_a
+.endc
+
+.end

@@ -1,0 +1,152 @@
+# ---------------------------------------------------------------------------
+# benches.py  figures of each testbench from its data files
+# ---------------------------------------------------------------------------
+
+import math
+import os
+
+import numpy as np
+
+from .waves import MeasureError, mean_over, read
+from .sine import (CYCLES, amplitude, crossings, cycle_amplitudes, overshoot,
+                   quadrature_error, settling, thd, window)
+
+CURRENT_FLOOR     = 1e-9    # A, smallest output swing taken as oscillation
+RECOVERY_BAND     = 10.0    # %, allowed amplitude error after a disturbance
+RECOVERY_CYCLES   = 10      # cycles compared before and after a disturbance
+
+
+def worst(values, target=None):
+    """Value furthest from target, or the smallest value without a target."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to compare")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("value is not finite")
+    if target is None:
+        return min(values)
+    return max(values, key=lambda value: abs(value - target))
+
+
+def load(directory, name, columns):
+    return read(os.path.join(directory, name), columns)
+
+
+# ---------------------------------------------------------------------------
+# free-running oscillator
+# ---------------------------------------------------------------------------
+
+def osc(directory, t_start=10e-6, vmid=1.65):
+    waves = load(directory, "osc.dat", ["iout_i", "iout_q", "idd", "v_a"])
+    t = waves["time"]
+    i, q = waves["iout_i"], waves["iout_q"]
+
+    win = window(t, i, CURRENT_FLOOR)
+    win_q = window(t, q, CURRENT_FLOOR)
+    settle_cycles, peak_over_final = settling(t, i, win, t_start)
+    node_a = np.abs(waves["v_a"][t >= t_start] - vmid)
+
+    return [
+        ("f0_khz",          win.f0 / 1e3),
+        ("quad_err_deg",    quadrature_error(t, i, q, win)),
+        ("ipk_i_na",        amplitude(t, i, win) * 1e9),
+        ("ipk_q_na",        amplitude(t, q, win_q) * 1e9),
+        ("thd_i_pct",       thd(t, i, win) * 100),
+        ("settle_cycles",   settle_cycles),
+        ("idd_ua",          mean_over(t, waves["idd"], win.start, win.stop) * 1e6),
+        ("peak_over_final", peak_over_final),
+        ("node_a_max_mv",   float(np.max(node_a)) * 1e3),
+    ]
+
+
+# ---------------------------------------------------------------------------
+# tuning range and temperature drift
+# ---------------------------------------------------------------------------
+
+def f0_of(directory, name):
+    waves = load(directory, name, ["iout_i"])
+    return window(waves["time"], waves["iout_i"], CURRENT_FLOOR).f0
+
+
+def tune(directory):
+    low = f0_of(directory, "tune_lo.dat")
+    high = f0_of(directory, "tune_hi.dat")
+    return [
+        ("f0_lo_khz", low / 1e3),
+        ("f0_hi_khz", high / 1e3),
+        ("f0_ratio",  high / low),
+    ]
+
+
+def drift(directory):
+    cold = f0_of(directory, "drift_cold.dat")
+    room = f0_of(directory, "drift_room.dat")
+    hot = f0_of(directory, "drift_hot.dat")
+    deviation = worst([(cold - room) / room * 100, (hot - room) / room * 100],
+                      target=0.0)
+    return [
+        ("f0_cold_khz",  cold / 1e3),
+        ("f0_room_khz",  room / 1e3),
+        ("f0_hot_khz",   hot / 1e3),
+        ("f0_drift_pct", abs(deviation)),
+    ]
+
+
+# ---------------------------------------------------------------------------
+# amplitude loop step and recovery
+# ---------------------------------------------------------------------------
+
+def agc(directory, t_step):
+    waves = load(directory, "agc.dat", ["iout_i", "v_cint"])
+    t, i, cint = waves["time"], waves["iout_i"], waves["v_cint"]
+
+    win = window(t, i, CURRENT_FLOOR)
+    starts, ends, amplitudes = cycle_amplitudes(t, i, win)
+    edges = crossings(t, i, win)
+    edges = edges[edges <= t_step]
+    if edges.size < CYCLES + 1:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} cycles before the "
+                           f"step, {CYCLES} needed")
+
+    return [
+        ("overshoot_pct", overshoot(starts, ends, amplitudes, t_step)),
+        ("ipk_i_na",      amplitude(t, i, win) * 1e9),
+        ("cint_v",        mean_over(t, cint, win.start, win.stop)),
+        ("cint_before_v", mean_over(t, cint, edges[-CYCLES - 1], edges[-1])),
+    ]
+
+
+def recovery(directory, events):
+    waves = load(directory, "recovery.dat", ["iout_i"])
+    t, i = waves["time"], waves["iout_i"]
+    if not events:
+        raise MeasureError("no disturbance times given")
+    if any(later <= earlier for earlier, later in zip(events, events[1:])):
+        raise MeasureError("disturbance times are not increasing")
+    if events[0] <= t[0] or events[-1] >= t[-1]:
+        raise MeasureError("disturbance time outside the record")
+
+    win = window(t, i, CURRENT_FLOOR)
+    starts, ends, amplitudes = cycle_amplitudes(t, i, win)
+    before = amplitudes[ends <= events[0]]
+    if before.size < RECOVERY_CYCLES:
+        raise MeasureError(f"only {before.size} cycles before the first "
+                           f"disturbance, {RECOVERY_CYCLES} needed")
+    reference = float(np.mean(before[-RECOVERY_CYCLES:]))
+
+    deviations = []
+    for event, following in zip(events, list(events[1:]) + [math.inf]):
+        inside = amplitudes[(starts >= event) & (ends <= following)]
+        if inside.size < RECOVERY_CYCLES:
+            raise MeasureError(f"only {inside.size} cycles after the "
+                               f"disturbance at {event:.6g} s, "
+                               f"{RECOVERY_CYCLES} needed")
+        error = (inside[-RECOVERY_CYCLES:] - reference) / reference * 100
+        deviations.append(worst(error, target=0.0))
+    worst_pct = abs(worst(deviations, target=0.0))
+
+    return [
+        ("recovered",          1 if worst_pct <= RECOVERY_BAND else 0),
+        ("recovery_worst_pct", worst_pct),
+        ("ipk_i_na",           amplitude(t, i, win) * 1e9),
+    ]

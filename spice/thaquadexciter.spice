@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* thaquadexciter.spice  top level of the quadrature exciter
+* ---------------------------------------------------------------------------
+* Hand-written. Wire loads are estimates until the core is drawn: 5 fF plus
+* 0.1 fF per um of planned length on every net between blocks.
+
+.include core.spice
+
+.subckt thaquadexciter VDD VSS VMID IPTAT IREF CODE0 CODE1 CODE2 CODE3 IO_I IO_Q
+
+* ---------------------------------------------------------------------------
+* Blocks
+* ---------------------------------------------------------------------------
+XBIAS  VDD VSS IPTAT CODE0 CODE1 CODE2 CODE3 IBN1 IBP1 IBN2 IBP2 IFF IBI IBR BIASOK bias_mirror
+XCORE  VDD VSS VMID IBN1 IBP1 IBN2 IBP2 A B IO_Q IO_I ZR core
+XLOSS  VDD VSS VMID A A TAIL gm_loss
+XRECT  VDD VSS IBR ZR IRECT rectifier
+XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT amp_integrator
+XSTART VDD VSS VMID A B CINT BIASOK startup
+
+* integrator capacitor, 2.65 pF
+XCINT  CINT VSS cap_cmim w=42u l=42u m=1
+
+* ---------------------------------------------------------------------------
+* Wire loads (net, planned length)
+* ---------------------------------------------------------------------------
+XWA      A      VSS cparasitic C=35f   $ 300 um, cells, arrays, loss pair and start-up
+XWB      B      VSS cparasitic C=35f   $ 300 um
+XWIBN1   IBN1   VSS cparasitic C=25f   $ 200 um
+XWIBP1   IBP1   VSS cparasitic C=25f   $ 200 um
+XWIBN2   IBN2   VSS cparasitic C=25f   $ 200 um
+XWIBP2   IBP2   VSS cparasitic C=25f   $ 200 um
+XWIFF    IFF    VSS cparasitic C=15f   $ 100 um
+XWIBI    IBI    VSS cparasitic C=15f   $ 100 um
+XWIBR    IBR    VSS cparasitic C=15f   $ 100 um
+XWOK     BIASOK VSS cparasitic C=15f   $ 100 um
+XWZR     ZR     VSS cparasitic C=15f   $ 100 um
+XWIRECT  IRECT  VSS cparasitic C=15f   $ 100 um
+XWTAIL   TAIL   VSS cparasitic C=10f   $ 50 um
+XWCINT   CINT   VSS cparasitic C=10f   $ 50 um
+XWIOI    IO_I   VSS cparasitic C=25f   $ 200 um to the pin
+XWIOQ    IO_Q   VSS cparasitic C=25f   $ 200 um to the pin
+
+.ends thaquadexciter

@@ -1,0 +1,419 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  measurement checks on synthetic waveforms
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, read
+from measure.__main__ import main
+from measure.benches import worst
+from measure.sine import (amplitude, cycle_amplitudes, frequency, overshoot,
+                          phase_deg, quadrature_error, rising_crossings,
+                          settling, thd, window, wrap_deg)
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FLOOR = 1e-9
+
+
+# ---------------------------------------------------------------------------
+# synthetic records
+# ---------------------------------------------------------------------------
+
+def time_grid(f0, cycles, points_per_cycle=60, seed=1):
+    """Variable-step time axis with steps between 0.3 and 1.7 of nominal."""
+    rng = np.random.default_rng(seed)
+    nominal = 1 / f0 / points_per_cycle
+    steps = rng.uniform(0.3, 1.7, int(cycles * points_per_cycle * 1.1))
+    t = np.concatenate([[0.0], np.cumsum(steps * nominal)])
+    return t[t <= cycles / f0]
+
+
+def stepped_sine(t, f0, amplitudes, dc=0.0):
+    """Sine whose amplitude is constant within each cycle and may jump at zero."""
+    index = np.minimum((t * f0).astype(int), len(amplitudes) - 1)
+    return dc + np.asarray(amplitudes)[index] * np.sin(2 * np.pi * f0 * t)
+
+
+def write_dat(path, t, columns):
+    names = ["time"] + list(columns)
+    data = np.column_stack([t] + list(columns.values()))
+    with open(path, "w") as stream:
+        stream.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        for row in data:
+            stream.write("".join(f" {value: .10e}" for value in row) + " \n")
+
+
+def run_cli(*args, directory=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, "-m", "measure", *args], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# reading wrdata files
+# ---------------------------------------------------------------------------
+
+def test_read_columns(tmp_path):
+    t = np.array([0.0, 1e-7, 2.5e-7])
+    write_dat(tmp_path / "a.dat", t, {"iout_i": [0.0, 1e-7, -2e-7],
+                                     "v_a": [1.0, 2.0, 3.0]})
+    waves = read(tmp_path / "a.dat", ["v_a"])
+    assert sorted(waves) == ["time", "v_a"]
+    assert np.allclose(waves["time"], t)
+    assert np.allclose(waves["v_a"], [1.0, 2.0, 3.0])
+
+
+def test_read_drops_repeated_time():
+    waves = read(CASES / "repeated_time.dat", ["iout_i", "v_a"])
+    assert np.allclose(waves["time"], [0.0, 1e-7, 2e-7])
+    assert waves["iout_i"].size == 3
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_field.dat", "cannot parse"),
+    ("short_row.dat", "fields"),
+    ("decreasing_time.dat", "time decreases"),
+    ("nonfinite_value.dat", "not finite"),
+])
+def test_read_rejects_bad_file(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read(CASES / case, ["iout_i"])
+
+
+def test_read_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read(tmp_path / "absent.dat", ["iout_i"])
+    with pytest.raises(MeasureError, match="missing column iout_q"):
+        read(CASES / "repeated_time.dat", ["iout_i", "iout_q"])
+
+
+def test_read_rejects_empty_and_header_only(tmp_path):
+    (tmp_path / "empty.dat").write_text("")
+    (tmp_path / "header.dat").write_text(" time  iout_i \n")
+    for name in ("empty.dat", "header.dat"):
+        with pytest.raises(MeasureError):
+            read(tmp_path / name, ["iout_i"])
+
+
+# ---------------------------------------------------------------------------
+# frequency, amplitude, distortion and phase
+# ---------------------------------------------------------------------------
+
+def test_crossing_hysteresis():
+    t = np.arange(8.0)
+    x = np.array([-1.0, 0.1, -0.05, 0.2, 1.0, -1.0, 1.0, 0.5])
+    assert np.allclose(rising_crossings(t, x), [1 - 0.1 / 1.1, 2.2, 5.5])
+    assert np.allclose(rising_crossings(t, x, hysteresis=0.5),
+                       [1 - 0.1 / 1.1, 5.5])
+
+
+def test_frequency_on_variable_steps():
+    f0 = 203.7e3
+    t = time_grid(f0, 45)
+    x = 30e-9 + 400e-9 * np.sin(2 * np.pi * f0 * t + 0.7)
+    assert frequency(t, x, FLOOR) == pytest.approx(f0, rel=1e-6)
+
+
+def test_amplitude_and_thd():
+    f0 = 200e3
+    t = time_grid(f0, 40, seed=2)
+    angle = 2 * np.pi * f0 * t
+    pure = 400e-9 * np.sin(angle)
+    win = window(t, pure, FLOOR)
+    assert amplitude(t, pure, win) == pytest.approx(400e-9, rel=1e-4)
+    assert thd(t, pure, win) < 1e-5
+
+    distorted = 400e-9 * (np.sin(angle) + 0.01 * np.sin(2 * angle + 0.4)
+                          + 0.005 * np.cos(3 * angle))
+    win = window(t, distorted, FLOOR)
+    assert thd(t, distorted, win) * 100 == pytest.approx(1.118034, abs=1e-4)
+
+
+def test_spline_ignores_near_coincident_samples():
+    f0 = 200e3
+    t = time_grid(f0, 40, seed=3)
+    t = np.sort(np.concatenate([t, t[5::97] + 1e-18]))
+    t = np.unique(t)
+    noise = np.random.default_rng(4).standard_normal(t.size)
+    x = 400e-9 * np.sin(2 * np.pi * f0 * t) + 1e-15 * noise
+    win = window(t, x, FLOOR)
+    assert thd(t, x, win) < 1e-5
+    assert amplitude(t, x, win) == pytest.approx(400e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("lead, expected", [(90.0, 0.0), (88.0, -2.0),
+                                            (93.5, 3.5)])
+def test_quadrature_error(lead, expected):
+    f0 = 200e3
+    t = time_grid(f0, 40, seed=5)
+    i = 400e-9 * np.sin(2 * np.pi * f0 * t + 1.0)
+    q = 380e-9 * np.sin(2 * np.pi * f0 * t + 1.0 + math.radians(lead))
+    win = window(t, i, FLOOR)
+    assert quadrature_error(t, i, q, win) == pytest.approx(expected, abs=1e-3)
+
+
+def test_swapped_pair_flips_phase():
+    f0 = 200e3
+    t = time_grid(f0, 40, seed=6)
+    i = 400e-9 * np.sin(2 * np.pi * f0 * t)
+    q = 400e-9 * np.cos(2 * np.pi * f0 * t)
+    win_i = window(t, i, FLOOR)
+    win_q = window(t, q, FLOOR)
+    forward = wrap_deg(phase_deg(t, q, win_i) - phase_deg(t, i, win_i))
+    backward = wrap_deg(phase_deg(t, i, win_q) - phase_deg(t, q, win_q))
+    assert forward == pytest.approx(90.0, abs=1e-3)
+    assert backward == pytest.approx(-90.0, abs=1e-3)
+    assert quadrature_error(t, q, i, win_q) == pytest.approx(-180.0, abs=1e-3)
+
+
+def test_wrap_range():
+    assert wrap_deg(180.0) == 180.0
+    assert wrap_deg(-180.0) == 180.0
+    assert wrap_deg(270.0) == -90.0
+    assert wrap_deg(-190.0) == 170.0
+
+
+def test_rejects_short_dead_and_stopped_records():
+    f0 = 200e3
+    t = time_grid(f0, 15)
+    with pytest.raises(MeasureError, match="rising crossings"):
+        frequency(t, 400e-9 * np.sin(2 * np.pi * f0 * t), FLOOR)
+
+    t = time_grid(f0, 40)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        frequency(t, np.full(t.size, 5e-6), FLOOR)
+
+    dying = np.where(t < 30 / f0, 400e-9 * np.sin(2 * np.pi * f0 * t), 0.0)
+    with pytest.raises(MeasureError, match="stops"):
+        frequency(t, dying, FLOOR)
+
+
+# ---------------------------------------------------------------------------
+# envelope: settling, overshoot and the worst picker
+# ---------------------------------------------------------------------------
+
+def settling_envelope(count):
+    """Growth by 1.6 per cycle to 1.25, then decay to 1 with 2 cycles."""
+    envelope = []
+    for k in range(count):
+        if k < 9:
+            envelope.append(0.02 * 1.6 ** k)
+        else:
+            envelope.append(1.0 + 0.25 * math.exp(-(k - 9) / 2))
+    return np.array(envelope)
+
+
+def test_settling_known_answer():
+    # cycle 10 is still 15 % high, cycle 11 is 9.2 % high and settled
+    f0 = 200e3
+    t = time_grid(f0, 70, seed=7)
+    x = stepped_sine(t, f0, 400e-9 * settling_envelope(70), dc=-20e-9)
+    win = window(t, x, FLOOR)
+    t_start = 2.3 / f0
+    settle_cycles, peak_over_final = settling(t, x, win, t_start)
+    assert settle_cycles == pytest.approx(11 - 2.3, abs=1e-3)
+    assert peak_over_final == pytest.approx(1.25, rel=1e-3)
+
+
+def test_cycle_amplitudes_follow_envelope():
+    f0 = 200e3
+    envelope = 400e-9 * settling_envelope(50)
+    t = time_grid(f0, 50, seed=8)
+    x = stepped_sine(t, f0, envelope)
+    starts, ends, amplitudes = cycle_amplitudes(t, x, window(t, x, FLOOR),
+                                                t_start=4.5 / f0)
+    # the envelope jumps at each crossing, which biases the linear
+    # interpolation of the crossing slightly
+    assert starts[0] * f0 == pytest.approx(5.0, abs=1e-3)
+    assert np.allclose(ends[:-1], starts[1:])
+    assert np.allclose(amplitudes, envelope[5:5 + amplitudes.size], rtol=1e-3)
+
+
+def step_series(before, peak, final):
+    """Per-cycle amplitudes with a step at cycle 30.5 and a decaying peak."""
+    amplitudes = [before] * 30 + [0.5 * (before + final)]
+    amplitudes += [final + (peak - final) * math.exp(-k / 3) for k in range(40)]
+    starts = np.arange(len(amplitudes), dtype=float)
+    return starts, starts + 1, np.array(amplitudes)
+
+
+@pytest.mark.parametrize("before, peak, final, expected", [
+    (300.0, 460.0, 400.0, 60.0),
+    (400.0, 280.0, 300.0, 20.0),
+    (300.0, 400.0, 400.0, 0.0),
+])
+def test_overshoot(before, peak, final, expected):
+    starts, ends, amplitudes = step_series(before, peak, final)
+    result = overshoot(starts, ends, amplitudes, t_step=30.5)
+    assert result == pytest.approx(expected, abs=0.01)
+
+
+def test_overshoot_rejects_missing_step():
+    starts, ends, amplitudes = step_series(400.0, 401.0, 401.0)
+    with pytest.raises(MeasureError, match="no amplitude step"):
+        overshoot(starts, ends, amplitudes, t_step=30.5)
+    starts, ends, amplitudes = step_series(300.0, 460.0, 400.0)
+    with pytest.raises(MeasureError, match="before the step"):
+        overshoot(starts, ends, amplitudes, t_step=5.5)
+
+
+def test_worst_in_both_orders():
+    assert worst([1.0, 3.0, 2.0]) == 1.0
+    assert worst([2.0, 3.0, 0.5]) == 0.5
+    assert worst([-5.0, 1.0, 2.0], target=0.0) == -5.0
+    assert worst([1.0, 2.0, -5.0], target=0.0) == -5.0
+    assert worst([4.0, 1.0, 2.5], target=2.0) == 4.0
+    assert worst([2.5, 1.0, 4.0], target=2.0) == 4.0
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+
+def test_cli_osc(tmp_path):
+    f0 = 203e3
+    t = time_grid(f0, 70, seed=9)
+    envelope = 400e-9 * settling_envelope(70)
+    angle = 2 * np.pi * f0 * t
+    shape = np.sin(angle) + 0.02 * np.sin(3 * angle)
+    index = np.minimum((t * f0).astype(int), 69)
+    i = 30e-9 + envelope[index] * shape
+    q = envelope[index] * np.sin(angle + math.radians(91))
+    idd = 5e-6 + 0.2e-6 * np.sin(2 * angle)
+    v_a = 1.65 + 0.2 * np.sin(angle) + np.where(t < 8e-6, 0.5, 0.0)
+    write_dat(tmp_path / "osc.dat", t,
+              {"iout_i": i, "iout_q": q, "idd": idd, "v_a": v_a})
+
+    result = run_cli("osc", directory=tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == ["f0_khz", "quad_err_deg", "ipk_i_na", "ipk_q_na",
+                             "thd_i_pct", "settle_cycles", "idd_ua",
+                             "peak_over_final", "node_a_max_mv"]
+    assert figures["f0_khz"] == pytest.approx(203.0, rel=1e-5)
+    assert figures["quad_err_deg"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ipk_i_na"] == pytest.approx(392.0, rel=1e-3)
+    assert figures["ipk_q_na"] == pytest.approx(400.0, rel=1e-3)
+    assert figures["thd_i_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["settle_cycles"] == pytest.approx(11 - 10e-6 * f0, abs=1e-3)
+    assert figures["idd_ua"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["peak_over_final"] == pytest.approx(1.25, rel=1e-3)
+    assert figures["node_a_max_mv"] == pytest.approx(200.0, rel=5e-3)
+
+
+def test_cli_tune_and_drift(tmp_path, capsys):
+    for name, f0 in [("tune_lo.dat", 150e3), ("tune_hi.dat", 250e3),
+                     ("drift_cold.dat", 197e3), ("drift_room.dat", 200e3),
+                     ("drift_hot.dat", 201e3)]:
+        t = time_grid(f0, 30)
+        write_dat(tmp_path / name, t,
+                  {"iout_i": 400e-9 * np.sin(2 * np.pi * f0 * t)})
+
+    assert main(["tune", "--dir", str(tmp_path)]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert list(figures) == ["f0_lo_khz", "f0_hi_khz", "f0_ratio"]
+    assert figures["f0_lo_khz"] == pytest.approx(150.0, rel=1e-5)
+    assert figures["f0_hi_khz"] == pytest.approx(250.0, rel=1e-5)
+    assert figures["f0_ratio"] == pytest.approx(5 / 3, rel=1e-5)
+
+    assert main(["drift", "--dir", str(tmp_path)]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert list(figures) == ["f0_cold_khz", "f0_room_khz", "f0_hot_khz",
+                             "f0_drift_pct"]
+    assert figures["f0_cold_khz"] == pytest.approx(197.0, rel=1e-5)
+    assert figures["f0_hot_khz"] == pytest.approx(201.0, rel=1e-5)
+    assert figures["f0_drift_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("before, peak, final, expected", [
+    (300e-9, 460e-9, 400e-9, 60.0),
+    (400e-9, 280e-9, 300e-9, 20.0),
+])
+def test_cli_agc(tmp_path, capsys, before, peak, final, expected):
+    f0 = 200e3
+    _, _, series = step_series(before, peak, final)
+    t = time_grid(f0, series.size, seed=10)
+    t_step = 30.5 / f0
+    cint = np.where(t < t_step, 1.0, 1.2) + 1e-3 * np.sin(4 * np.pi * f0 * t)
+    write_dat(tmp_path / "agc.dat", t,
+              {"iout_i": stepped_sine(t, f0, series), "v_cint": cint})
+
+    assert main(["agc", "--dir", str(tmp_path), "--t-step", str(t_step)]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert list(figures) == ["overshoot_pct", "ipk_i_na", "cint_v",
+                             "cint_before_v"]
+    assert figures["overshoot_pct"] == pytest.approx(expected, abs=0.01)
+    assert figures["ipk_i_na"] == pytest.approx(final * 1e9, rel=1e-3)
+    assert figures["cint_v"] == pytest.approx(1.2, abs=1e-5)
+    assert figures["cint_before_v"] == pytest.approx(1.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second, recovered, worst_pct", [
+    (15.0, 3.0, 0, 50 * math.exp(-19 / 15)),
+    (3.0, 8.0, 0, 50 * math.exp(-10 / 8)),
+    (3.0, 3.0, 1, 50 * math.exp(-10 / 3)),
+])
+def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
+    # disturbances at cycles 30.5 and 60.5, each halving the amplitude
+    f0 = 200e3
+    envelope = []
+    for k in range(82):
+        if k < 31:
+            envelope.append(400e-9)
+        elif k < 61:
+            envelope.append(400e-9 - 200e-9 * math.exp(-(k - 31) / first))
+        else:
+            envelope.append(400e-9 - 200e-9 * math.exp(-(k - 61) / second))
+    t = time_grid(f0, 81.5, seed=11)
+    write_dat(tmp_path / "recovery.dat", t,
+              {"iout_i": stepped_sine(t, f0, envelope)})
+
+    events = f"{30.5 / f0:.6e},{60.5 / f0:.6e}"
+    assert main(["recovery", "--dir", str(tmp_path), "--t-event", events]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert list(figures) == ["recovered", "recovery_worst_pct", "ipk_i_na"]
+    assert figures["recovered"] == recovered
+    assert figures["recovery_worst_pct"] == pytest.approx(worst_pct, abs=0.01)
+    assert figures["ipk_i_na"] == pytest.approx(max(envelope[61:81]) * 1e9,
+                                                rel=1e-3)
+
+
+def test_cli_fails_on_bad_input(tmp_path):
+    garbled = (CASES / "garbled_field.dat").read_bytes()
+    (tmp_path / "tune_lo.dat").write_bytes(garbled)
+    (tmp_path / "tune_hi.dat").write_bytes(garbled)
+    result = run_cli("tune", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot parse" in result.stderr
+
+    result = run_cli("drift", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no such file" in result.stderr
+
+    result = run_cli("agc", "--t-step", "1e-4")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
