@@ -3,8 +3,8 @@
 * osc.sp  start-up and settled figures of the whole circuit
 * ---------------------------------------------------------------------------
 
-.param vdd=3.3 vmid=1.65 code=4 iref=100n
 .include harness.spice
+.param vdd=3.3 vmid=1.65 code=4 iref=100n
 
 .control
 save vsup#branch v(io_i) v(io_q) v(vmid0) v(xdut.a)

@@ -4,6 +4,48 @@
 * Hand-written. C1 and C2 are 20 and 10 units of one 0.66 pF cap_cmim, each a
 * separate instance so that every unit draws its own mismatch.
 
+* ---------------------------------------------------------------------------
+* C1, 13.2 pF
+* ---------------------------------------------------------------------------
+.subckt c1_array PLUS MINUS
+XU1  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU2  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU3  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU4  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU5  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU6  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU7  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU8  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU9  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU10 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU11 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU12 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU13 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU14 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU15 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU16 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU17 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU18 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU19 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU20 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+.ends c1_array
+
+* ---------------------------------------------------------------------------
+* C2, 6.6 pF
+* ---------------------------------------------------------------------------
+.subckt c2_array PLUS MINUS
+XU1  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU2  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU3  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU4  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU5  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU6  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU7  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU8  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU9  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU10 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+.ends c2_array
+
 .subckt core VDD VSS VMID IBN1 IBP1 IBN2 IBP2 A B IOQ IOI ZR
 
 * ---------------------------------------------------------------------------
@@ -15,41 +57,9 @@ XC1 VDD VSS IBN1 IBP1 B VMID A B IOQ exccii_a
 XC2 VDD VSS IBN2 IBP2 B VMID VMID A IOI ZR exccii_b
 
 * ---------------------------------------------------------------------------
-* C1, 13.2 pF on node A
+* Capacitors
 * ---------------------------------------------------------------------------
-XC1U1  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U2  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U3  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U4  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U5  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U6  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U7  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U8  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U9  A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U10 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U11 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U12 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U13 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U14 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U15 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U16 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U17 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U18 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U19 A VSS cap_cmim w=20.9u l=20.9u m=1
-XC1U20 A VSS cap_cmim w=20.9u l=20.9u m=1
-
-* ---------------------------------------------------------------------------
-* C2, 6.6 pF on node B
-* ---------------------------------------------------------------------------
-XC2U1  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U2  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U3  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U4  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U5  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U6  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U7  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U8  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U9  B VSS cap_cmim w=20.9u l=20.9u m=1
-XC2U10 B VSS cap_cmim w=20.9u l=20.9u m=1
+XC1A A VSS c1_array
+XC2A B VSS c2_array
 
 .ends core

@@ -1,0 +1,19 @@
+* agc  amplitude loop step response to a 10% step of IREF
+* ---------------------------------------------------------------------------
+* agc.sp  overshoot of the amplitude after a reference step
+* ---------------------------------------------------------------------------
+
+.include harness.spice
+.param vdd=3.3 vmid=1.65 code=4 iref=100n tiref=1.2m kiref=1.1
+
+.control
+save v(io_i) v(vmid0) v(xdut.cint)
+tran 50n 2.4m 0 50n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+let v_cint = v(xdut.cint)
+set wr_singlescale
+set wr_vecnames
+wrdata agc.dat iout_i v_cint
+.endc
+
+.end

@@ -1,0 +1,33 @@
+* drift  f0 of the whole oscillator at -40, 27 and 85 C
+* ---------------------------------------------------------------------------
+* drift.sp  temperature drift of f0 at code 4
+* ---------------------------------------------------------------------------
+
+.include harness.spice
+.param vdd=3.3 vmid=1.65 code=4 iref=100n
+
+.control
+save v(io_i) v(vmid0)
+set wr_singlescale
+set wr_vecnames
+
+option temp=-40
+reset
+tran 50n 1.2m 0 50n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+wrdata drift_cold.dat iout_i
+
+option temp=27
+reset
+tran 50n 1.2m 0 50n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+wrdata drift_room.dat iout_i
+
+option temp=85
+reset
+tran 50n 1.2m 0 50n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+wrdata drift_hot.dat iout_i
+.endc
+
+.end

@@ -1,0 +1,29 @@
+* tune  f0 of the whole oscillator at code 0 and code 15
+* ---------------------------------------------------------------------------
+* tune.sp  range of f0 over the range pins
+* ---------------------------------------------------------------------------
+
+.include harness.spice
+.param vdd=3.3 vmid=1.65 code=0 iref=100n
+
+.control
+save v(io_i) v(vmid0)
+set wr_singlescale
+set wr_vecnames
+
+* code 0
+alterparam code=0
+reset
+tran 100n 1.2m 0 100n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+wrdata tune_lo.dat iout_i
+
+* code 15
+alterparam code=15
+reset
+tran 25n 0.8m 0 25n uic
+let iout_i = (v(io_i) - v(vmid0))/1k
+wrdata tune_hi.dat iout_i
+.endc
+
+.end
