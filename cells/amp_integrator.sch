@@ -157,3 +157,23 @@ C {devices/lab_pin.sym} 680 2100 0 0 {name=l80 lab=IFF}
 C {devices/lab_pin.sym} 720 2130 2 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 720 2100 2 0 {name=l82 lab=VSS}
 T {1:1} 870 2080 0 0 0.2 0.2 {}
+
+T {Fast attack into C_int, so a start-up overshoot does not wait for the 1/100 integral} 0 2270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MF5 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 2 0 {name=l300 lab=FP}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l301 lab=FA}
+C {devices/lab_pin.sym} 20 2430 2 0 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 20 2400 2 0 {name=l303 lab=VSS}
+T {1:1 of the fast-attack current} 170 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2400 0 0 {name=MF6 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 2 0 {name=l304 lab=VDD}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l305 lab=FP}
+C {devices/lab_pin.sym} 720 2430 2 0 {name=l306 lab=FP}
+C {devices/lab_pin.sym} 720 2400 2 0 {name=l307 lab=VDD}
+T {PMOS turn} 870 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2400 0 0 {name=MF7 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2370 2 0 {name=l308 lab=VDD}
+C {devices/lab_pin.sym} 1380 2400 0 0 {name=l309 lab=FP}
+C {devices/lab_pin.sym} 1420 2430 2 0 {name=l310 lab=CINT}
+C {devices/lab_pin.sym} 1420 2400 2 0 {name=l311 lab=VDD}
+T {unscaled into C_int, 12x the integral rate} 1570 2380 0 0 0.2 0.2 {}
