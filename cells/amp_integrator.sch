@@ -48,7 +48,7 @@ T {twin of MR, both scalers match} 1570 280 0 0 0.2 0.2 {}
 
 T {Integral path, both currents scaled by 1/100} 0 470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MSR w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l17 lab=CINT}
+C {devices/lab_pin.sym} 20 630 2 0 {name=l17 lab=PCD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=IRECT}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l20 lab=VDD}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1420 630 2 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1420 600 2 0 {name=l28 lab=VSS}
 T {1:1 turn} 1570 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MNC w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 570 2 0 {name=l29 lab=CINT}
+C {devices/lab_pin.sym} 2120 570 2 0 {name=l29 lab=NCD}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l30 lab=NI}
 C {devices/lab_pin.sym} 2120 630 2 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2120 600 2 0 {name=l32 lab=VSS}
@@ -158,22 +158,40 @@ C {devices/lab_pin.sym} 720 2130 2 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 720 2100 2 0 {name=l82 lab=VSS}
 T {1:1} 870 2080 0 0 0.2 0.2 {}
 
-T {Fast attack into C_int, so a start-up overshoot does not wait for the 1/100 integral} 0 2270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MF5 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 2 0 {name=l300 lab=FP}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l301 lab=FA}
-C {devices/lab_pin.sym} 20 2430 2 0 {name=l302 lab=VSS}
+T {Integral held until the amplitude reaches 0.7 of its target, so the start-up does not wind it down} 0 2270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MGP w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 2 0 {name=l300 lab=CINT}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l301 lab=ARMN}
+C {devices/lab_pin.sym} 20 2430 2 0 {name=l302 lab=PCD}
 C {devices/lab_pin.sym} 20 2400 2 0 {name=l303 lab=VSS}
-T {1:1 of the fast-attack current} 170 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2400 0 0 {name=MF6 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2370 2 0 {name=l304 lab=VDD}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l305 lab=FP}
-C {devices/lab_pin.sym} 720 2430 2 0 {name=l306 lab=FP}
-C {devices/lab_pin.sym} 720 2400 2 0 {name=l307 lab=VDD}
-T {PMOS turn} 870 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2400 0 0 {name=MF7 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2370 2 0 {name=l308 lab=VDD}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l309 lab=FP}
-C {devices/lab_pin.sym} 1420 2430 2 0 {name=l310 lab=CINT}
-C {devices/lab_pin.sym} 1420 2400 2 0 {name=l311 lab=VDD}
-T {unscaled into C_int, 12x the integral rate} 1570 2380 0 0 0.2 0.2 {}
+T {gates Irect/100 into C_int} 170 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2400 0 0 {name=MG w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 2 0 {name=l304 lab=CINT}
+C {devices/lab_pin.sym} 680 2400 0 0 {name=l305 lab=ARMN}
+C {devices/lab_pin.sym} 720 2430 2 0 {name=l306 lab=NCD}
+C {devices/lab_pin.sym} 720 2400 2 0 {name=l307 lab=VSS}
+T {gates IREF/100 out of C_int} 870 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MA1 w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2370 2 0 {name=l308 lab=ARM}
+C {devices/lab_pin.sym} 1380 2400 0 0 {name=l309 lab=PF}
+C {devices/lab_pin.sym} 1420 2430 2 0 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 1420 2400 2 0 {name=l311 lab=VSS}
+T {filtered Irect/10, as MP2} 1570 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2400 0 0 {name=MA2 w=1.4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2370 2 0 {name=l312 lab=VDD}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=l313 lab=PREF}
+C {devices/lab_pin.sym} 2120 2430 2 0 {name=l314 lab=ARM}
+C {devices/lab_pin.sym} 2120 2400 2 0 {name=l315 lab=VDD}
+T {0.07 IREF, arms at 0.7 of the target} 2270 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MA3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 2 0 {name=l316 lab=VDD}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l317 lab=ARM}
+C {devices/lab_pin.sym} 20 2730 2 0 {name=l318 lab=ARMN}
+C {devices/lab_pin.sym} 20 2700 2 0 {name=l319 lab=VDD}
+T {inverter} 170 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2700 0 0 {name=MA4 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 2670 2 0 {name=l320 lab=ARMN}
+C {devices/lab_pin.sym} 680 2700 0 0 {name=l321 lab=ARM}
+C {devices/lab_pin.sym} 720 2730 2 0 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 720 2700 2 0 {name=l323 lab=VSS}
+T {inverter} 870 2680 0 0 0.2 0.2 {}

@@ -46,10 +46,10 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l14 lab=BIASOK}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l16 lab=VDD}
 T {25 nA} 170 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CT model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 570 2 0 {name=l17 lab=TMR}
 C {devices/lab_pin.sym} 700 630 2 0 {name=l18 lab=VSS}
-T {0.6 pF} 870 580 0 0 0.2 0.2 {}
+T {2.4 pF, release about 50 us after the ramp, once C_int is at its level} 870 580 0 0 0.2 0.2 {}
 
 T {Release logic} 0 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MI1P w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -126,27 +126,39 @@ def recovery(directory, events):
     if events[0] <= t[0] or events[-1] >= t[-1]:
         raise MeasureError("disturbance time outside the record")
 
-    win = window(t, i, CURRENT_FLOOR)
-    starts, ends, amplitudes = cycle_amplitudes(t, i, win)
-    before = amplitudes[ends <= events[0]]
-    if before.size < RECOVERY_CYCLES:
-        raise MeasureError(f"only {before.size} cycles before the first "
-                           f"disturbance, {RECOVERY_CYCLES} needed")
-    reference = float(np.mean(before[-RECOVERY_CYCLES:]))
+    # Each stretch is judged on its own last cycles, so the spikes of a
+    # disturbance and the DC shift of a VMID step do not set its window.
+    bounds = [t[0]] + list(events) + [t[-1]]
+    stretches = [last_cycles(t, i, start, stop) for start, stop in zip(bounds, bounds[1:])]
+    if stretches[0] is None:
+        raise MeasureError("no oscillation before the first disturbance")
+    reference = float(np.mean(stretches[0]))
 
-    deviations = []
-    for event, following in zip(events, list(events[1:]) + [math.inf]):
-        inside = amplitudes[(starts >= event) & (ends <= following)]
-        if inside.size < RECOVERY_CYCLES:
-            raise MeasureError(f"only {inside.size} cycles after the "
-                               f"disturbance at {event:.6g} s, "
-                               f"{RECOVERY_CYCLES} needed")
-        error = (inside[-RECOVERY_CYCLES:] - reference) / reference * 100
-        deviations.append(worst(error, target=0.0))
+    deviations = [100.0 if amplitudes is None else worst((amplitudes - reference) / reference * 100, target=0.0)
+                  for amplitudes in stretches[1:]]
     worst_pct = abs(worst(deviations, target=0.0))
+
+    final = t >= events[-1]
+    ipk = 0.0
+    if stretches[-1] is not None:
+        ipk = amplitude(t[final], i[final], window(t[final], i[final], CURRENT_FLOOR)) * 1e9
 
     return [
         ("recovered",          1 if worst_pct <= RECOVERY_BAND else 0),
         ("recovery_worst_pct", worst_pct),
-        ("ipk_i_na",           amplitude(t, i, win) * 1e9),
+        ("ipk_i_na",           ipk),
     ]
+
+
+def last_cycles(t, x, start, stop):
+    """Per-cycle amplitudes of the last cycles before stop, or None where the oscillation died."""
+    inside = (t >= start) & (t <= stop)
+    t, x = t[inside], x[inside]
+    try:
+        win = window(t, x, CURRENT_FLOOR, RECOVERY_CYCLES)
+    except MeasureError as error:
+        if "oscillat" in str(error) or "crossings" in str(error):
+            return None
+        raise
+    starts, ends, amplitudes = cycle_amplitudes(t, x, win)
+    return amplitudes[ends <= win.stop + 1e-12][-RECOVERY_CYCLES:]
