@@ -13,6 +13,8 @@ SKH   vdd xdut.a kickh 0 kick
 SKL   xdut.a 0 kickl 0 kick
 .model kick sw vt=0.5 vh=0.1 ron=1k roff=1e13
 
+.options method=gear
+
 .control
 save v(io_i) v(vmid0)
 tran 50n 2.8m 0 50n uic

@@ -7,8 +7,8 @@
 
 VDD   vdd   0     {vdd}
 
-* 12.5 nA PTAT bias, as from the bias mirror
-BIB   vdd   ib    i=12.5n*(temper+273.15)/300.15
+* 6.25 nA PTAT bias, as from the bias mirror
+BIB   vdd   ib    i=6.25n*(temper+273.15)/300.15
 RIB   vdd   ib    1g
 CIB   vdd   ib    1p
 

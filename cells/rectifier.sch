@@ -76,39 +76,39 @@ C {devices/lab_pin.sym} 720 600 2 0 {name=l36 lab=IN}
 T {equal to MPA, carries the negative half} 870 580 0 0 0.2 0.2 {}
 
 T {Sum of both halves into OUT} 0 770 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MDP w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MDP w=8u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 2 0 {name=l37 lab=DNR}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l38 lab=DNR}
 C {devices/lab_pin.sym} 20 870 2 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 20 900 2 0 {name=l40 lab=VDD}
 T {mirror diode, long L against channel-length modulation} 170 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=MDN w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=MDN w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 870 2 0 {name=l41 lab=DPR}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l42 lab=DPR}
 C {devices/lab_pin.sym} 720 930 2 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 720 900 2 0 {name=l44 lab=VSS}
 T {mirror diode} 870 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MON w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MON w=3.84u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 870 2 0 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l46 lab=DPR}
 C {devices/lab_pin.sym} 1420 930 2 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1420 900 2 0 {name=l48 lab=VSS}
-T {1:1 of the negative half} 1570 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 900 0 0 {name=MOP w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.96:1, cancels the mirror and quiescent error (+4.7%)} 1570 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 900 0 0 {name=MOP w=8u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 930 2 0 {name=l49 lab=F}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l50 lab=DNR}
 C {devices/lab_pin.sym} 2120 870 2 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 2120 900 2 0 {name=l52 lab=VDD}
 T {1:1 of the positive half} 2270 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MFD w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MFD w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 2 0 {name=l53 lab=F}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l54 lab=F}
 C {devices/lab_pin.sym} 20 1230 2 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 2 0 {name=l56 lab=VSS}
 T {turned to a sink} 170 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MFO w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MFO w=3.84u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1170 2 0 {name=l57 lab=OUT}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l58 lab=F}
 C {devices/lab_pin.sym} 720 1230 2 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 720 1200 2 0 {name=l60 lab=VSS}
-T {1:1} 870 1180 0 0 0.2 0.2 {}
+T {0.96:1, as MON} 870 1180 0 0 0.2 0.2 {}
