@@ -6,14 +6,15 @@
 .include harness.spice
 .param vdd=3.3 vmid=1.65 code=4 iref=100n tvmid=2.2m dvmid=0.1
 
-* node A pulled to VDD at 1.0 ms and to VSS at 1.6 ms, 2 us each through 1 kohm
-VKH   kickh 0 pwl(0 0 1.0m 0 1.0001m 1 1.0021m 1 1.0022m 0)
-VKL   kickl 0 pwl(0 0 1.6m 0 1.6001m 1 1.6021m 1 1.6022m 0)
-SKH   vdd xdut.a kickh 0 kick
-SKL   xdut.a 0 kickl 0 kick
-.model kick sw vt=0.5 vh=0.1 ron=1k roff=1e13
+* node A pulled to VDD at 1.0 ms and to VSS at 1.6 ms, 2 us each through 1 kohm.
+* Gear with reltol 1e-4 is needed at ff_hot, where the default stops on a
+* timestep too small at the pull to VSS.
+VKH   kickh 0 pwl(0 0 1.0m 0 1.0005m 1 1.0025m 1 1.003m 0)
+VKL   kickl 0 pwl(0 0 1.6m 0 1.6005m 1 1.6025m 1 1.603m 0)
+BKH   vdd    xdut.a i=v(kickh)*(v(vdd)-v(xdut.a))/1k
+BKL   xdut.a 0      i=v(kickl)*v(xdut.a)/1k
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
 save v(io_i) v(vmid0)
