@@ -7,24 +7,25 @@
 .param vdd=3.3 vmid=1.65 code=4 iref=100n
 
 .control
+* the option must follow reset, which restores the corner's .temp
 save v(io_i) v(vmid0)
 set wr_singlescale
 set wr_vecnames
 
-option temp=-40
 reset
+option temp=-40
 tran 50n 1.2m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 wrdata drift_cold.dat iout_i
 
-option temp=27
 reset
+option temp=27
 tran 50n 1.2m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 wrdata drift_room.dat iout_i
 
-option temp=85
 reset
+option temp=85
 tran 50n 1.2m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 wrdata drift_hot.dat iout_i

@@ -26,13 +26,19 @@ proportional path alone. The trim was made two-sided: a PTAT offset source of
 0.3 Ib (IBI) injects into the tail node, and the feed-forward was cut to Ib/8.
 The settled trim is then about 0.5 of the tail at every corner.
 
-## 4. Amplitude held by the fast-attack branch
-With the start level of C_int far below its settled value, the amplitude grew
-to 1.4 times its target and stayed there, held by the fast-attack branch, while
-the 1/100 integral path climbed at 0.15 V/ms. Settling at ss_cold took 214
-cycles (osc at ss_cold). The fast-attack current now also charges C_int
-unscaled, so a large overshoot moves the trim about 12 times faster. Settling at
-ss_cold fell to 69 cycles.
+## 4. Slow settling after the start-up overshoot
+The integral path wound down during the growth, when the rectified current is
+still near zero, and the start level of C_int was reached only 13 us after the
+ramp, before the 50 nA replica had charged C_int. The amplitude then grew to
+2.2 times its target, was held near 1.4 times by the fast-attack branch and
+came down with the 1/100 integral path. Settling took 214 cycles at ss_cold
+(osc at ss_cold). A first fix, the fast-attack current also charging C_int,
+moved C_int on the release transient and made the settling erratic (48 to 234
+cycles over corners and supply), so it was dropped. The integral path is now
+held until the filtered rectified current reaches 0.7 IREF, the release timer
+capacitor went from 0.6 to 2.4 pF, and the start level rose to 0.43 Ib. Settling
+is 32 to 62 cycles over the corners. The start-up peak is still 1.6 to 1.8 times
+the settled amplitude, against 1.5 in the plan, and stands as an open item.
 
 ## 5. Latch after a disturbance
 After node A was pulled to VDD for 2 us, the oscillator stayed in a DC state
@@ -46,8 +52,12 @@ and the oscillator restarts with its seed. The hold switches were widened to
 ## 6. Rectifier offset of +15%
 The 1:1 output mirrors of the rectifier had short channels and ran at very
 different drain voltages, and the 12.5 nA quiescent current added its share
-near the zero crossings (rect at tt). The mirrors got long channels and the
-quiescent current was halved to 6.25 nA. The offset fell to +4.7%.
+near the zero crossings (rect at tt). The mirrors got long channels, the
+quiescent current was halved to 6.25 nA, and the offset fell to +4.7%. The 30
+mismatch samples still ran from +4.3 to +12.1%, so the mirrors were made four
+times larger and the two output devices 0.96 of their diodes, which cancels the
+remaining systematic error. The samples now run from -2.7 to +1.3% (rect, 30
+samples at tt).
 
 ## 7. f0 ratio of 3.23
 With translinear devices of W/L 3.5 (NMOS) and 8.4 (PMOS), Rx x Ib / UT rose
@@ -65,3 +75,14 @@ decks now set their parameters after the include.
 The first headroom deck used an operating point, which ngspice took at the
 start of the supply ramp, with VDD at 0 V, and at ss_cold only by its transient
 fallback. The margins now come from the end of a 300 us transient.
+
+## 10. X resistance spread of 4.1%
+The first whole sign-off run gave sigma/mean of Rx of 4.11% over 30 samples,
+against 4%. Most of it came from the bias mirror, since Rx follows 1/Ib. The
+devices of the bias mirror went to four times the area at the same W/L, and the
+spread fell to 3.64% (rx, 30 samples at tt).
+
+## 11. Recovery testbench stopped at ff_hot
+The pull of node A to VSS through an ideal switch stopped ngspice with a
+timestep too small at ff_hot. The pulls are now B-sources with 0.5 us edges,
+and the deck integrates with gear at reltol 1e-4.
