@@ -86,3 +86,8 @@ spread fell to 3.64% (rx, 30 samples at tt).
 The pull of node A to VSS through an ideal switch stopped ngspice with a
 timestep too small at ff_hot. The pulls are now B-sources with 0.5 us edges,
 and the deck integrates with gear at reltol 1e-4.
+
+## 12. Drift testbench ran at one temperature
+The drift deck set the temperature before each reset, which restores the
+corner's .temp, so all three runs were at 27 C and printed a drift of 0%. The
+option now follows the reset. The drift is 0.37% (drift at tt).
