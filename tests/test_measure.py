@@ -417,3 +417,19 @@ def test_cli_fails_on_bad_input(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_cli_recovery_dead_stretch(tmp_path, capsys):
+    # the oscillation stops after the second disturbance and never returns
+    f0 = 200e3
+    envelope = [400e-9] * 61 + [0.0] * 21
+    t = time_grid(f0, 81.5, seed=12)
+    write_dat(tmp_path / "recovery.dat", t,
+              {"iout_i": stepped_sine(t, f0, envelope)})
+
+    events = f"{30.5 / f0:.6e},{60.5 / f0:.6e}"
+    assert main(["recovery", "--dir", str(tmp_path), "--t-event", events]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert figures["recovered"] == 0
+    assert figures["recovery_worst_pct"] == pytest.approx(100.0)
+    assert figures["ipk_i_na"] == 0.0
