@@ -117,18 +117,18 @@ C {devices/lab_pin.sym} 680 1500 0 0 {name=l56 lab=IREF}
 C {devices/lab_pin.sym} 720 1530 2 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 720 1500 2 0 {name=l58 lab=VSS}
 T {2 x IREF threshold} 870 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1500 0 0 {name=MF3 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1500 0 0 {name=MF3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1470 2 0 {name=l59 lab=FA}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l60 lab=FA}
 C {devices/lab_pin.sym} 1420 1530 2 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1420 1500 2 0 {name=l62 lab=VSS}
-T {conducts only above threshold} 1570 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MF4 w=10u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {conducts only above threshold, short L for a fast node} 1570 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MF4 w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1470 2 0 {name=l63 lab=TAIL}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=l64 lab=FA}
 C {devices/lab_pin.sym} 2120 1530 2 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2120 1500 2 0 {name=l66 lab=VSS}
-T {gain 5} 2270 1480 0 0 0.2 0.2 {}
+T {gain 10} 2270 1480 0 0 0.2 0.2 {}
 
 T {Offset source for a two-sided trim} 0 1670 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MO1 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -156,12 +156,12 @@ C {devices/lab_pin.sym} 680 1800 0 0 {name=l86 lab=MR}
 C {devices/lab_pin.sym} 720 1770 2 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 720 1800 2 0 {name=l88 lab=VDD}
 T {replica of the X2 mirror of exccii_b} 870 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MMRD w=14.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MMRD w=7u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1830 2 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l90 lab=MR}
 C {devices/lab_pin.sym} 1420 1770 2 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1420 1800 2 0 {name=l92 lab=VDD}
-T {dummy gate, load equal to that of IOI and ZR} 1570 1780 0 0 0.2 0.2 {}
+T {dummy gate, half the IOI and ZR surplus, trimmed on the path-phase testbench} 1570 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=MQP w=20.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1830 2 0 {name=l93 lab=IOQ}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=l94 lab=MR}
@@ -200,12 +200,12 @@ C {devices/lab_pin.sym} 680 2400 0 0 {name=l118 lab=NR}
 C {devices/lab_pin.sym} 720 2430 2 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 720 2400 2 0 {name=l120 lab=VSS}
 T {replica of the X2 mirror, NMOS side} 870 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MNRD w=7.25u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MNRD w=3.6u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2370 2 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 1380 2400 0 0 {name=l122 lab=NR}
 C {devices/lab_pin.sym} 1420 2430 2 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1420 2400 2 0 {name=l124 lab=VSS}
-T {dummy gate} 1570 2380 0 0 0.2 0.2 {}
+T {dummy gate, as MMRD} 1570 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2400 0 0 {name=MQN w=10.25u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2370 2 0 {name=l125 lab=IOQ}
 C {devices/lab_pin.sym} 2080 2400 0 0 {name=l126 lab=NR}
