@@ -17,6 +17,7 @@ C {devices/ipin.sym} -460 160 0 0 {name=p5 lab=IRECT}
 C {devices/ipin.sym} -460 200 0 0 {name=p6 lab=IREF}
 C {devices/opin.sym} -460 240 0 0 {name=p7 lab=TAIL}
 C {devices/iopin.sym} -460 280 0 0 {name=p8 lab=CINT}
+C {devices/opin.sym} -460 320 0 0 {name=p9 lab=ARM}
 
 T {Rectified current in} 0 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MR w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -74,7 +75,7 @@ T {1:1} 2270 580 0 0 0.2 0.2 {}
 
 T {Trim} 0 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 2 0 {name=l33 lab=TAIL}
+C {devices/lab_pin.sym} 20 870 2 0 {name=l33 lab=TAILS}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l34 lab=CINT}
 C {devices/lab_pin.sym} 20 930 2 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 900 2 0 {name=l36 lab=VSS}
@@ -98,7 +99,7 @@ C {devices/lab_pin.sym} 1400 1170 2 0 {name=l45 lab=PF}
 C {devices/lab_pin.sym} 1400 1230 2 0 {name=l46 lab=VSS}
 T {0.94 pF, pole near 50 kHz} 1570 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MP3 w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1170 2 0 {name=l47 lab=TAIL}
+C {devices/lab_pin.sym} 2120 1170 2 0 {name=l47 lab=TAILS}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l48 lab=PF}
 C {devices/lab_pin.sym} 2120 1230 2 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2120 1200 2 0 {name=l50 lab=VSS}
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} 1420 1530 2 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1420 1500 2 0 {name=l62 lab=VSS}
 T {conducts only above threshold, short L for a fast node} 1570 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MF4 w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1470 2 0 {name=l63 lab=TAIL}
+C {devices/lab_pin.sym} 2120 1470 2 0 {name=l63 lab=TAILS}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=l64 lab=FA}
 C {devices/lab_pin.sym} 2120 1530 2 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2120 1500 2 0 {name=l66 lab=VSS}
@@ -138,7 +139,7 @@ C {devices/lab_pin.sym} 20 1770 2 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l70 lab=VDD}
 T {60 nA PTAT in} 170 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MO2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1830 2 0 {name=l71 lab=TAIL}
+C {devices/lab_pin.sym} 720 1830 2 0 {name=l71 lab=TAILS}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l72 lab=IB}
 C {devices/lab_pin.sym} 720 1770 2 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 720 1800 2 0 {name=l74 lab=VDD}
@@ -152,7 +153,7 @@ C {devices/lab_pin.sym} 20 2130 2 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 20 2100 2 0 {name=l78 lab=VSS}
 T {25 nA PTAT in} 170 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 2100 0 0 {name=MFO w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2070 2 0 {name=l79 lab=TAIL}
+C {devices/lab_pin.sym} 720 2070 2 0 {name=l79 lab=TAILS}
 C {devices/lab_pin.sym} 680 2100 0 0 {name=l80 lab=IFF}
 C {devices/lab_pin.sym} 720 2130 2 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 720 2100 2 0 {name=l82 lab=VSS}
@@ -195,3 +196,11 @@ C {devices/lab_pin.sym} 680 2700 0 0 {name=l321 lab=ARM}
 C {devices/lab_pin.sym} 720 2730 2 0 {name=l322 lab=VSS}
 C {devices/lab_pin.sym} 720 2700 2 0 {name=l323 lab=VSS}
 T {inverter} 870 2680 0 0 0.2 0.2 {}
+
+T {Tail limit, about 12 Ib, so that a railed C_int or a DC rectifier current cannot latch the loss pair} 1400 2570 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2700 0 0 {name=MLIM w=192u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2670 2 0 {name=l400 lab=TAIL}
+C {devices/lab_pin.sym} 1380 2700 0 0 {name=l401 lab=IFF}
+C {devices/lab_pin.sym} 1420 2730 2 0 {name=l402 lab=TAILS}
+C {devices/lab_pin.sym} 1420 2700 2 0 {name=l403 lab=VSS}
+T {96 x IFF, in triode at the settled tail} 1570 2680 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {devices/iopin.sym} -560 120 0 0 {name=p4 lab=A}
 C {devices/iopin.sym} -560 160 0 0 {name=p5 lab=B}
 C {devices/iopin.sym} -560 200 0 0 {name=p6 lab=CINT}
 C {devices/ipin.sym} -560 240 0 0 {name=p7 lab=BIASOK}
+C {devices/ipin.sym} -560 280 0 0 {name=p8 lab=ARM}
 
 T {Bias current in} 0 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -164,3 +165,10 @@ C {devices/lab_pin.sym} 2080 2400 0 0 {name=l229 lab=WD}
 C {devices/lab_pin.sym} 2120 2430 2 0 {name=l230 lab=VSS}
 C {devices/lab_pin.sym} 2120 2400 2 0 {name=l231 lab=VSS}
 T {x4, empties the timer} 2270 2380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MC2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1470 2 0 {name=l260 lab=CINT}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l261 lab=ARM}
+C {devices/lab_pin.sym} 720 1530 2 0 {name=l262 lab=LVL}
+C {devices/lab_pin.sym} 720 1500 2 0 {name=l263 lab=VSS}
+T {C_int back to its start level while the amplitude is under 0.7 of its target, so a dead oscillation restarts} 870 1480 0 0 0.2 0.2 {}

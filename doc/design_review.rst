@@ -48,7 +48,8 @@ that is not met stands in the open items with its best figure.
      - Integrator with the full error current needs a 34 nS stage and
        3.5 to 17.6 V on C_int
      - high
-     - PTAT feed-forward, error current scaled by 1/100, two-sided trim
+     - PTAT feed-forward, error current scaled by 1/100, two-sided trim,
+       integral path held until the amplitude is up
      - rows loop_stability and loop_cint (agc) at every corner
    * - 5
      - A model of scalar Rx, gains and C1/C2 reads about 10% high
@@ -68,8 +69,8 @@ that is not met stands in the open items with its best figure.
    * - 8
      - Start-up peaks of 4.9 to 13.5 times the settled amplitude
      - medium
-     - fast-attack branch (gain 5 above 2 IREF instantaneous), which also
-       charges C_int
+     - fast-attack branch (gain 10 above 2 IREF instantaneous, 1.27 times
+       the settled peak)
      - rows start_peak and node_a_excursion (osc)
    * - 9
      - IREF in the proportional path overshoots 23 to 27% on a step

@@ -91,3 +91,25 @@ and the deck integrates with gear at reltol 1e-4.
 The drift deck set the temperature before each reset, which restores the
 corner's .temp, so all three runs were at 27 C and printed a drift of 0%. The
 option now follows the reset. The drift is 0.37% (drift at tt).
+
+## 13. Start-up peak above 1.5 times the settled amplitude
+The envelope peaks 1.6 to 1.8 times the settled amplitude about 30 us after
+the release (osc at every corner), against 1.5 in the plan. Three attempts
+were made. Feeding the fast-attack current into C_int made the settling
+erratic and was dropped (entry 4). Raising the fast-attack gain from 5 to 10
+and 20 with the same long-channel devices made the peak worse (1.69 to 2.19),
+because the larger copy slowed the fast-attack node. With short-channel
+devices and a gain of 10 the peak is 1.41 to 1.70, which was kept. The row
+stays open.
+
+## 14. Dead state after a VMID step at ff_hot
+After the 0.1 V step of VMID at ff_hot the oscillation died and stayed dead
+(recovery at ff_hot). The disturbance drove C_int to the rail, the trim device
+then drew several microamperes, and the systematic offset of the loss pair's
+mirror at that current held node B 71 mV below VMID. The X-port current of that
+offset reached the rectifier as a DC current, which the loop took for a large
+amplitude, so nothing brought C_int back. A switch now returns C_int to its
+start level while the filtered rectified current is under 0.7 IREF, and a
+limiter of about 12 Ib in series with the tail sinks bounds the pair's current.
+Limits of 3 and 6 Ib recovered too but slowed the start-up settling to 142 and
+121 cycles at ff_hot, so 12 Ib was kept (recovery worst 2.7%).
