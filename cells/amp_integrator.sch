@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 1400 1170 2 0 {name=l45 lab=PF}
 C {devices/lab_pin.sym} 1400 1230 2 0 {name=l46 lab=VSS}
 T {0.94 pF, pole near 50 kHz} 1570 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MP3 w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1170 2 0 {name=l47 lab=TAILS}
+C {devices/lab_pin.sym} 2120 1170 2 0 {name=l47 lab=TAIL}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l48 lab=PF}
 C {devices/lab_pin.sym} 2120 1230 2 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2120 1200 2 0 {name=l50 lab=VSS}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 20 1770 2 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l70 lab=VDD}
 T {60 nA PTAT in} 170 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MO2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1830 2 0 {name=l71 lab=TAILS}
+C {devices/lab_pin.sym} 720 1830 2 0 {name=l71 lab=TAIL}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l72 lab=IB}
 C {devices/lab_pin.sym} 720 1770 2 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 720 1800 2 0 {name=l74 lab=VDD}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 20 2130 2 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 20 2100 2 0 {name=l78 lab=VSS}
 T {25 nA PTAT in} 170 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 2100 0 0 {name=MFO w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2070 2 0 {name=l79 lab=TAILS}
+C {devices/lab_pin.sym} 720 2070 2 0 {name=l79 lab=TAIL}
 C {devices/lab_pin.sym} 680 2100 0 0 {name=l80 lab=IFF}
 C {devices/lab_pin.sym} 720 2130 2 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 720 2100 2 0 {name=l82 lab=VSS}
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 720 2730 2 0 {name=l322 lab=VSS}
 C {devices/lab_pin.sym} 720 2700 2 0 {name=l323 lab=VSS}
 T {inverter} 870 2680 0 0 0.2 0.2 {}
 
-T {Tail limit, about 12 Ib, so that a railed C_int or a DC rectifier current cannot latch the loss pair} 1400 2570 0 0 0.3 0.3 {}
+T {Limit of about 12 Ib on the trim and fast-attack sinks, so that a railed C_int or a DC rectifier current cannot latch the loss pair} 1400 2570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2700 0 0 {name=MLIM w=192u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2670 2 0 {name=l400 lab=TAIL}
 C {devices/lab_pin.sym} 1380 2700 0 0 {name=l401 lab=IFF}

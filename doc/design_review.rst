@@ -49,7 +49,8 @@ that is not met stands in the open items with its best figure.
        3.5 to 17.6 V on C_int
      - high
      - PTAT feed-forward, error current scaled by 1/100, two-sided trim,
-       integral path held until the amplitude is up
+       integral path held (and C_int returned to its start level) until
+       the amplitude is up, tail limit of about 12 Ib
      - rows loop_stability and loop_cint (agc) at every corner
    * - 5
      - A model of scalar Rx, gains and C1/C2 reads about 10% high

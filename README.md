@@ -85,9 +85,9 @@ hand-written SPICE.
 | exccii_b | translinear core, X1 with Z1N (k2 = 1.4), X2 to IO_I (kI = 5) and the rectifier (kR = 2) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
 | rectifier | class-AB current-mode full-wave rectifier |
-| amp_integrator | PI loop: 1/100 integral path held until the amplitude is up, proportional path with ripple filter, fast attack (gain 10), PTAT feed-forward and offset |
+| amp_integrator | PI loop: 1/100 integral path held until the amplitude is up, proportional path with ripple filter, fast attack (gain 10), PTAT feed-forward and offset, limit of about 12 Ib on the trim |
 | bias_mirror | code switching and one copy of Ib for each branch |
-| startup | hold of A, B and C_int, release timer, seed, watchdog restart |
+| startup | hold of A, B and C_int, release timer, seed, watchdog restart, return of C_int to its start level while the amplitude is low |
 
 ## 5 Use
 

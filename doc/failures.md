@@ -110,6 +110,9 @@ mirror at that current held node B 71 mV below VMID. The X-port current of that
 offset reached the rectifier as a DC current, which the loop took for a large
 amplitude, so nothing brought C_int back. A switch now returns C_int to its
 start level while the filtered rectified current is under 0.7 IREF, and a
-limiter of about 12 Ib in series with the tail sinks bounds the pair's current.
-Limits of 3 and 6 Ib recovered too but slowed the start-up settling to 142 and
-121 cycles at ff_hot, so 12 Ib was kept (recovery worst 2.7%).
+limiter of about 12 Ib in series with the trim and fast-attack sinks bounds the
+pair's current. Limits of 3 and 6 Ib recovered too but slowed the start-up
+settling to 142 and 121 cycles at ff_hot, so 12 Ib was kept. With the limiter
+in series with every sink, the feed-forward sink lost its headroom (-23 mV at
+ss_cold), so the limiter now serves the trim and fast-attack sinks alone
+(recovery worst 1.9% at ff_hot, headroom 253 mV at ss_cold).
