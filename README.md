@@ -37,25 +37,23 @@ from the whole sign-off run `signoff run signoff/thaquadexciter.toml`
 |---|---|---|---|---|
 | f0 | 150 to 260 kHz | 171.2 kHz (220.8 at ff_hot) | ss_cold | met |
 | f0 ratio, code 15 over code 0 | at least 3.5 | 3.84 | ff_hot | met |
-| quadrature error | within 2 deg | -0.21 deg | ss_cold | met |
-| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 438.1 nA | ff_hot, 3.0 V | met |
-| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 439.6 nA | ss_cold, 3.6 V | met |
-| THD of IO_I | at most 2% | 0.89% | ff_hot | met |
-| settling after the ramp | at most 150 cycles | 61.8 cycles | ss_cold | met |
+| quadrature error | within 2 deg | +0.83 deg | ff_hot | met |
+| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 439.1 nA | ff_hot, 3.0 V | met |
+| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 440.8 nA | ss_cold, 3.6 V | met |
+| THD of IO_I | at most 2% | 0.88% | ff_hot | met |
+| settling after the ramp | at most 150 cycles | 93.8 cycles | ff_hot | met |
 | supply current, tt | at most 12 uA | 7.61 uA | tt | met |
-| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.12% | ss_cold | met |
+| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.12% | tt | met |
 | Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0364 | tt | met |
 | C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00017 | tt | met |
 | rectifier offset, 30 samples | within 8% | -2.69% | tt | met |
 | model f0 | within 3% | not measured | | open, no model yet |
 | THD at tt (stretch) | at most 0.5% | 0.80% | tt | missed, printed only |
-| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.37% | tt | met, from `signoff sim signoff/thaquadexciter.toml drift` |
+| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.37% | tt | met |
 
 Rows of the project's own, one for each finding of the design review, are
-listed in doc/design_review.rst. Two of them are open: the start-up peak
-(1.83 times the settled amplitude against 1.5) and the I path against the
-equalized Q path in the AC testbench (-1.51 deg at ss_cold against a 1.0 deg
-budget). signoff/pending lists every open row and every part not built yet,
+listed in doc/design_review.rst. One of them is open: the start-up peak
+(1.75 times the settled amplitude at ss_cold against 1.5). signoff/pending lists every open row and every part not built yet,
 and CI prints it.
 
 ## 3 Ports
