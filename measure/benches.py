@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from .waves import MeasureError, mean_over, read
+from .waves import MeasureError, NoOscillation, mean_over, read
 from .sine import (CYCLES, amplitude, crossings, cycle_amplitudes, overshoot,
                    quadrature_error, settling, thd, window)
 
@@ -156,9 +156,7 @@ def last_cycles(t, x, start, stop):
     t, x = t[inside], x[inside]
     try:
         win = window(t, x, CURRENT_FLOOR, RECOVERY_CYCLES)
-    except MeasureError as error:
-        if "oscillat" in str(error) or "crossings" in str(error):
-            return None
-        raise
+    except NoOscillation:
+        return None
     starts, ends, amplitudes = cycle_amplitudes(t, x, win)
     return amplitudes[ends <= win.stop + 1e-12][-RECOVERY_CYCLES:]

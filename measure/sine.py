@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .waves import MeasureError, interpolator, mean_over, segment
+from .waves import MeasureError, NoOscillation, interpolator, mean_over, segment
 
 CYCLES            = 20      # whole cycles in the analysis window
 POINTS_PER_CYCLE  = 256     # uniform resampling density
@@ -54,7 +54,7 @@ def window(t, x, floor, cycles=CYCLES):
     dc = mean_over(t, x, t[half][0], t[-1])
     swing = np.ptp(x[half])
     if swing < floor:
-        raise MeasureError(f"no oscillation (peak-to-peak {swing:.3g} below "
+        raise NoOscillation(f"no oscillation (peak-to-peak {swing:.3g} below "
                            f"{floor:.3g})")
     hysteresis = HYSTERESIS * swing / 2
 
@@ -62,7 +62,7 @@ def window(t, x, floor, cycles=CYCLES):
     for _ in range(2):
         found = rising_crossings(t, x - dc, hysteresis)
         if found.size < cycles + 1:
-            raise MeasureError(f"only {found.size} rising crossings, "
+            raise NoOscillation(f"only {found.size} rising crossings, "
                                f"{cycles + 1} needed")
         start, stop = found[-cycles - 1], found[-1]
         dc = mean_over(t, x, start, stop)
@@ -70,11 +70,11 @@ def window(t, x, floor, cycles=CYCLES):
     result = Window(float(start), float(stop), cycles, dc, hysteresis)
     period = 1 / result.f0
     if t[-1] - stop > 2 * period:
-        raise MeasureError(f"oscillation stops {t[-1] - stop:.3g} s before "
+        raise NoOscillation(f"oscillation stops {t[-1] - stop:.3g} s before "
                            "the end of the record")
     _, values = segment(t, x, start, stop)
     if np.ptp(values) < floor:
-        raise MeasureError("no oscillation in the analysis window")
+        raise NoOscillation("no oscillation in the analysis window")
     return result
 
 

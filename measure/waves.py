@@ -10,6 +10,10 @@ class MeasureError(Exception):
     """A figure cannot be measured from the data given."""
 
 
+class NoOscillation(MeasureError):
+    """The record, or the part of it asked for, holds no whole oscillation."""
+
+
 # ---------------------------------------------------------------------------
 # wrdata files
 # ---------------------------------------------------------------------------

@@ -369,6 +369,16 @@ def test_cli_agc(tmp_path, capsys, before, peak, final, expected):
     assert figures["cint_before_v"] == pytest.approx(1.0, abs=1e-5)
 
 
+def run_recovery(tmp_path, capsys, f0, envelope, seed):
+    """Write an 81.5-cycle record with disturbances at cycles 30.5 and 60.5."""
+    t = time_grid(f0, 81.5, seed=seed)
+    write_dat(tmp_path / "recovery.dat", t,
+              {"iout_i": stepped_sine(t, f0, envelope)})
+    events = f"{30.5 / f0:.6e},{60.5 / f0:.6e}"
+    assert main(["recovery", "--dir", str(tmp_path), "--t-event", events]) == 0
+    return parse_figures(capsys.readouterr().out)
+
+
 @pytest.mark.parametrize("first, second, recovered, worst_pct", [
     (15.0, 3.0, 0, 50 * math.exp(-19 / 15)),
     (3.0, 8.0, 0, 50 * math.exp(-10 / 8)),
@@ -385,13 +395,7 @@ def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
             envelope.append(400e-9 - 200e-9 * math.exp(-(k - 31) / first))
         else:
             envelope.append(400e-9 - 200e-9 * math.exp(-(k - 61) / second))
-    t = time_grid(f0, 81.5, seed=11)
-    write_dat(tmp_path / "recovery.dat", t,
-              {"iout_i": stepped_sine(t, f0, envelope)})
-
-    events = f"{30.5 / f0:.6e},{60.5 / f0:.6e}"
-    assert main(["recovery", "--dir", str(tmp_path), "--t-event", events]) == 0
-    figures = parse_figures(capsys.readouterr().out)
+    figures = run_recovery(tmp_path, capsys, f0, envelope, seed=11)
     assert list(figures) == ["recovered", "recovery_worst_pct", "ipk_i_na"]
     assert figures["recovered"] == recovered
     assert figures["recovery_worst_pct"] == pytest.approx(worst_pct, abs=0.01)
@@ -423,13 +427,7 @@ def test_cli_recovery_dead_stretch(tmp_path, capsys):
     # the oscillation stops after the second disturbance and never returns
     f0 = 200e3
     envelope = [400e-9] * 61 + [0.0] * 21
-    t = time_grid(f0, 81.5, seed=12)
-    write_dat(tmp_path / "recovery.dat", t,
-              {"iout_i": stepped_sine(t, f0, envelope)})
-
-    events = f"{30.5 / f0:.6e},{60.5 / f0:.6e}"
-    assert main(["recovery", "--dir", str(tmp_path), "--t-event", events]) == 0
-    figures = parse_figures(capsys.readouterr().out)
+    figures = run_recovery(tmp_path, capsys, f0, envelope, seed=12)
     assert figures["recovered"] == 0
     assert figures["recovery_worst_pct"] == pytest.approx(100.0)
     assert figures["ipk_i_na"] == 0.0
