@@ -54,7 +54,8 @@ from the whole sign-off run `signoff run signoff/thaquadexciter.toml`
 Rows of the project's own, one for each finding of the design review, are
 listed in doc/design_review.rst. One of them is open: the start-up peak
 (1.75 times the settled amplitude at ss_cold against 1.5). signoff/pending lists every open row and every part not built yet,
-and CI prints it.
+and CI prints it. The whole run therefore ends SIGNOFF OPEN (every
+failing item is on that list), which is not a sign-off.
 
 ## 3 Ports
 
