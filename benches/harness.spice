@@ -6,7 +6,7 @@
 * of VMID and IREF stay off unless a deck moves their times inside its run.
 
 .param vdd=3.3 vmid=1.65 code=4 iref=100n
-.param tvmid=1 dvmid=0 tiref=1 kiref=1 vfloor=0
+.param tvmid=1 dvmid=0 tiref=1 kiref=1 tiref2=2 vfloor=0
 
 .include ../spice/thaquadexciter.spice
 
@@ -33,7 +33,7 @@ CLQ   io_q  0     2p
 BPTAT vdd   iptat i=100n*(temper+273.15)/300.15
 RPTAT vdd   iptat 1g
 CPTAT vdd   iptat 1p
-IREF  vdd   iref  pwl(0 {iref} {tiref} {iref} {tiref+1u} {iref*kiref})
+IREF  vdd   iref  pwl(0 {iref} {tiref} {iref} {tiref+1u} {iref*kiref} {tiref2} {iref*kiref} {tiref2+1u} {iref})
 RREF  vdd   iref  1g
 CREF  vdd   iref  1p
 

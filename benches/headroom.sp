@@ -1,36 +1,71 @@
 * headroom  margin above saturation of every bias source
 * ---------------------------------------------------------------------------
-* headroom.sp  VDS less VDSsat of the bias sources, end of a run
+* headroom.sp  VDS less VDSsat of the bias sources, settled cycles
 * ---------------------------------------------------------------------------
 
 .include harness.spice
 .param vdd=3.3 vmid=1.65 code=4 iref=100n
 
+* The margins are taken as the minimum over the last 100 us (about 20 cycles)
+* of a 700 us run, well after the start-up has settled at every corner.
+
 .control
-save v(io_i)
-tran 50n 300u 0 50n uic
+save @n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]
+save @n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vds] @n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vdss]
+save @n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vdss]
+save @n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vds] @n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vdss]
+save @n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds] @n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]
+save @n.xdut.xbias.xmpn2.nsg13_hv_pmos[vds] @n.xdut.xbias.xmpn2.nsg13_hv_pmos[vdss]
+save @n.xdut.xbias.xmnp1.nsg13_hv_nmos[vds] @n.xdut.xbias.xmnp1.nsg13_hv_nmos[vdss]
+save @n.xdut.xbias.xmnp2.nsg13_hv_nmos[vds] @n.xdut.xbias.xmnp2.nsg13_hv_nmos[vdss]
+save @n.xdut.xbias.xmff.nsg13_hv_pmos[vds] @n.xdut.xbias.xmff.nsg13_hv_pmos[vdss]
+save @n.xdut.xbias.xmoff.nsg13_hv_nmos[vds] @n.xdut.xbias.xmoff.nsg13_hv_nmos[vdss]
+save @n.xdut.xbias.xmr3.nsg13_hv_pmos[vds] @n.xdut.xbias.xmr3.nsg13_hv_pmos[vdss]
+save @n.xdut.xbias.xmf.nsg13_hv_nmos[vds] @n.xdut.xbias.xmf.nsg13_hv_nmos[vdss]
+save @n.xdut.xrect.xmps.nsg13_hv_pmos[vds] @n.xdut.xrect.xmps.nsg13_hv_pmos[vdss]
+save @n.xdut.xrect.xmst.nsg13_hv_nmos[vds] @n.xdut.xrect.xmst.nsg13_hv_nmos[vdss]
+save @n.xdut.xrect.xmrf1.nsg13_hv_pmos[vds] @n.xdut.xrect.xmrf1.nsg13_hv_pmos[vdss]
+save @n.xdut.xamp.xmo2.nsg13_hv_pmos[vds] @n.xdut.xamp.xmo2.nsg13_hv_pmos[vdss]
+save @n.xdut.xamp.xmfo.nsg13_hv_nmos[vds] @n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]
+tran 50n 700u 0 50n uic
 * cells: Y stack sources and references
-let hr_xc1_top_mv = (abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]))*1000
-let hr_xc1_bot_mv = (abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vdss]))*1000
-let hr_xc2_top_mv = (abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vdss]))*1000
-let hr_xc2_bot_mv = (abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vdss]))*1000
+let hr_xc1_top = (abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_xc1_top_mv min hr_xc1_top from=600u to=700u
+let hr_xc1_bot = (abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_xc1_bot_mv min hr_xc1_bot from=600u to=700u
+let hr_xc2_top = (abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_xc2_top_mv min hr_xc2_top from=600u to=700u
+let hr_xc2_bot = (abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_xc2_bot_mv min hr_xc2_bot from=600u to=700u
 * bias mirror outputs
-let hr_ibn1_mv = (abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]))*1000
-let hr_ibn2_mv = (abs(@n.xdut.xbias.xmpn2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn2.nsg13_hv_pmos[vdss]))*1000
-let hr_ibp1_mv = (abs(@n.xdut.xbias.xmnp1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmnp1.nsg13_hv_nmos[vdss]))*1000
-let hr_ibp2_mv = (abs(@n.xdut.xbias.xmnp2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmnp2.nsg13_hv_nmos[vdss]))*1000
-let hr_iff_mv = (abs(@n.xdut.xbias.xmff.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmff.nsg13_hv_pmos[vdss]))*1000
-let hr_ibi_mv = (abs(@n.xdut.xbias.xmoff.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmoff.nsg13_hv_nmos[vdss]))*1000
-let hr_ibr_mv = (abs(@n.xdut.xbias.xmr3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmr3.nsg13_hv_pmos[vdss]))*1000
-let hr_sum_mv = (abs(@n.xdut.xbias.xmf.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmf.nsg13_hv_nmos[vdss]))*1000
+let hr_ibn1 = (abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_ibn1_mv min hr_ibn1 from=600u to=700u
+let hr_ibn2 = (abs(@n.xdut.xbias.xmpn2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn2.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_ibn2_mv min hr_ibn2 from=600u to=700u
+let hr_ibp1 = (abs(@n.xdut.xbias.xmnp1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmnp1.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_ibp1_mv min hr_ibp1 from=600u to=700u
+let hr_ibp2 = (abs(@n.xdut.xbias.xmnp2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmnp2.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_ibp2_mv min hr_ibp2 from=600u to=700u
+let hr_iff = (abs(@n.xdut.xbias.xmff.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmff.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_iff_mv min hr_iff from=600u to=700u
+let hr_ibi = (abs(@n.xdut.xbias.xmoff.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmoff.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_ibi_mv min hr_ibi from=600u to=700u
+let hr_ibr = (abs(@n.xdut.xbias.xmr3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmr3.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_ibr_mv min hr_ibr from=600u to=700u
+let hr_sum = (abs(@n.xdut.xbias.xmf.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmf.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_sum_mv min hr_sum from=600u to=700u
 * loop sources
-let hr_rect_mv = (abs(@n.xdut.xrect.xmps.nsg13_hv_pmos[vds]) - abs(@n.xdut.xrect.xmps.nsg13_hv_pmos[vdss]))*1000
-let hr_offset_mv = (abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vdss]))*1000
-let hr_feed_mv = (abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]))*1000
-print hr_xc1_top_mv hr_xc1_bot_mv hr_xc2_top_mv hr_xc2_bot_mv
-print hr_ibn1_mv hr_ibn2_mv hr_ibp1_mv hr_ibp2_mv hr_iff_mv hr_ibi_mv hr_ibr_mv hr_sum_mv
-print hr_rect_mv hr_offset_mv hr_feed_mv
-let margins = vector(15)
+let hr_rect = (abs(@n.xdut.xrect.xmps.nsg13_hv_pmos[vds]) - abs(@n.xdut.xrect.xmps.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_rect_mv min hr_rect from=600u to=700u
+let hr_servo = (abs(@n.xdut.xrect.xmst.nsg13_hv_nmos[vds]) - abs(@n.xdut.xrect.xmst.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_servo_mv min hr_servo from=600u to=700u
+let hr_servo_ref = (abs(@n.xdut.xrect.xmrf1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xrect.xmrf1.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_servo_ref_mv min hr_servo_ref from=600u to=700u
+let hr_offset = (abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vdss]))*1000
+meas tran hr_offset_mv min hr_offset from=600u to=700u
+let hr_feed = (abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]))*1000
+meas tran hr_feed_mv min hr_feed from=600u to=700u
+let margins = vector(17)
 let margins[0] = hr_xc1_top_mv
 let margins[1] = hr_xc1_bot_mv
 let margins[2] = hr_xc2_top_mv
@@ -44,8 +79,10 @@ let margins[9] = hr_ibi_mv
 let margins[10] = hr_ibr_mv
 let margins[11] = hr_sum_mv
 let margins[12] = hr_rect_mv
-let margins[13] = hr_offset_mv
-let margins[14] = hr_feed_mv
+let margins[13] = hr_servo_mv
+let margins[14] = hr_servo_ref_mv
+let margins[15] = hr_offset_mv
+let margins[16] = hr_feed_mv
 let headroom_min_mv = vecmin(margins)
 print headroom_min_mv
 .endc

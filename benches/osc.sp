@@ -6,16 +6,21 @@
 .include harness.spice
 .param vdd=3.3 vmid=1.65 code=4 iref=100n
 
+* Gear with reltol 1e-4 is needed in some mismatch samples, where the default
+* stops on a timestep too small during the start-up burst.
+.options method=gear reltol=1e-4
+
 .control
-save vsup#branch v(io_i) v(io_q) v(vmid0) v(xdut.a)
-tran 50n 1.8m 0 50n uic
+save vsup#branch v(io_i) v(io_q) v(vmid0) v(xdut.a) v(xdut.cint)
+tran 50n 1.2m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 let iout_q = (v(io_q) - v(vmid0))/1k
 let idd = -vsup#branch
 let v_a = v(xdut.a)
+let v_cint = v(xdut.cint)
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat iout_i iout_q idd v_a
+wrdata osc.dat iout_i iout_q idd v_a v_cint
 .endc
 
 .end

@@ -22,7 +22,7 @@ XR    vdd 0 ib in out rectifier
 
 * next stage: the input diode of amp_integrator
 VOUT  outm  out   0
-XLD   outm outm vdd vdd sg13_hv_pmos w=20u l=2u ng=1 m=1
+XLD   outm outm vdd vdd sg13_hv_pmos w=50u l=5u ng=1 m=1
 
 .control
 tran 20n 120u

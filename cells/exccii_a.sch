@@ -150,24 +150,24 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l82 lab=RN}
 C {devices/lab_pin.sym} 20 1830 2 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l84 lab=VSS}
 T {1:1 back to a PMOS node} 170 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MMR w=5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MMR w=8.75u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1830 2 0 {name=l85 lab=MR}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l86 lab=MR}
 C {devices/lab_pin.sym} 720 1770 2 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 720 1800 2 0 {name=l88 lab=VDD}
 T {replica of the X2 mirror of exccii_b} 870 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MMRD w=7u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MMRD w=29.3u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1830 2 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l90 lab=MR}
 C {devices/lab_pin.sym} 1420 1770 2 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1420 1800 2 0 {name=l92 lab=VDD}
-T {dummy gate, half the IOI and ZR surplus, trimmed on the path-phase testbench} 1570 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=MQP w=20.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gate load to the area of the I output node of exccii_b} 1570 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=MQP w=28.43u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1830 2 0 {name=l93 lab=IOQ}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=l94 lab=MR}
 C {devices/lab_pin.sym} 2120 1770 2 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 2120 1800 2 0 {name=l96 lab=VDD}
-T {kQ = 4.1 for 400 nA peak} 2270 1780 0 0 0.2 0.2 {}
+T {kQ chain output, IO_Q = IO_I with C2 at 8 pF} 2270 1780 0 0 0.2 0.2 {}
 
 T {Q replica, bottom half} 0 1970 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MQ1N w=2.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -194,21 +194,21 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l114 lab=RP}
 C {devices/lab_pin.sym} 20 2370 2 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 20 2400 2 0 {name=l116 lab=VDD}
 T {1:1 back to an NMOS node} 170 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2400 0 0 {name=MNR2 w=2.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2400 0 0 {name=MNR2 w=4.375u l=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 2370 2 0 {name=l117 lab=NR}
 C {devices/lab_pin.sym} 680 2400 0 0 {name=l118 lab=NR}
 C {devices/lab_pin.sym} 720 2430 2 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 720 2400 2 0 {name=l120 lab=VSS}
 T {replica of the X2 mirror, NMOS side} 870 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MNRD w=3.6u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MNRD w=14.65u l=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2370 2 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 1380 2400 0 0 {name=l122 lab=NR}
 C {devices/lab_pin.sym} 1420 2430 2 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1420 2400 2 0 {name=l124 lab=VSS}
-T {dummy gate, as MMRD} 1570 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2400 0 0 {name=MQN w=10.25u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate load to the area of the I output node of exccii_b} 1570 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2400 0 0 {name=MQN w=14.22u l=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2370 2 0 {name=l125 lab=IOQ}
 C {devices/lab_pin.sym} 2080 2400 0 0 {name=l126 lab=NR}
 C {devices/lab_pin.sym} 2120 2430 2 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 2120 2400 2 0 {name=l128 lab=VSS}
-T {kQ = 4.1} 2270 2380 0 0 0.2 0.2 {}
+T {kQ chain output} 2270 2380 0 0 0.2 0.2 {}

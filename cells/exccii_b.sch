@@ -99,55 +99,55 @@ C {devices/lab_pin.sym} 680 900 0 0 {name=l46 lab=DP1}
 C {devices/lab_pin.sym} 720 930 2 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 720 900 2 0 {name=l48 lab=VSS}
 T {unit NMOS mirror} 870 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=MD2P w=5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=MD2P w=8.75u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 930 2 0 {name=l49 lab=DN2}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l50 lab=DN2}
 C {devices/lab_pin.sym} 1420 870 2 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1420 900 2 0 {name=l52 lab=VDD}
-T {unit PMOS mirror} 1570 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MD2N w=2.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit PMOS mirror, 31 um2} 1570 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MD2N w=4.375u l=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 870 2 0 {name=l53 lab=DP2}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l54 lab=DP2}
 C {devices/lab_pin.sym} 2120 930 2 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 2120 900 2 0 {name=l56 lab=VSS}
-T {unit NMOS mirror} 2270 880 0 0 0.2 0.2 {}
+T {unit NMOS mirror, 31 um2} 2270 880 0 0 0.2 0.2 {}
 
 T {Z1N output} 0 1070 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MZP w=7u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MZP w=11u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 2 0 {name=l57 lab=Z1N}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l58 lab=DN1}
 C {devices/lab_pin.sym} 20 1170 2 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 2 0 {name=l60 lab=VDD}
-T {k2 = 1.4, tuned for 200 kHz at tt} 170 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MZN w=3.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {k2 = 2.2, f0 200 kHz extracted, DC-stability bound above 7 Ib of tail} 170 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MZN w=5.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1170 2 0 {name=l61 lab=Z1N}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l62 lab=DP1}
 C {devices/lab_pin.sym} 720 1230 2 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 720 1200 2 0 {name=l64 lab=VSS}
-T {k2 = 1.4} 870 1180 0 0 0.2 0.2 {}
+T {k2 = 2.2} 870 1180 0 0 0.2 0.2 {}
 
 T {I and rectifier outputs} 0 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MIP w=25u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MIP w=43.75u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 2 0 {name=l65 lab=IOI}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l66 lab=DN2}
 C {devices/lab_pin.sym} 20 1470 2 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 20 1500 2 0 {name=l68 lab=VDD}
-T {kI = 5 for 400 nA peak} 170 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MIN w=12.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {kI = 5 for 400 nA peak, 153 um2 for the kR match} 170 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MIN w=21.875u l=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1470 2 0 {name=l69 lab=IOI}
 C {devices/lab_pin.sym} 680 1500 0 0 {name=l70 lab=DP2}
 C {devices/lab_pin.sym} 720 1530 2 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 720 1500 2 0 {name=l72 lab=VSS}
 T {kI = 5} 870 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1500 0 0 {name=MRP w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1500 0 0 {name=MRP w=16.95u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1530 2 0 {name=l73 lab=ZR}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l74 lab=DN2}
 C {devices/lab_pin.sym} 1420 1470 2 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 1420 1500 2 0 {name=l76 lab=VDD}
-T {kR = 2, so kR/kI = 2/5} 1570 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MRN w=5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {kR = 1.94, centres IO_I on 400 nA} 1570 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MRN w=8.475u l=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1470 2 0 {name=l77 lab=ZR}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=l78 lab=DP2}
 C {devices/lab_pin.sym} 2120 1530 2 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 2120 1500 2 0 {name=l80 lab=VSS}
-T {kR = 2} 2270 1480 0 0 0.2 0.2 {}
+T {kR = 1.94} 2270 1480 0 0 0.2 0.2 {}

@@ -112,3 +112,69 @@ C {devices/lab_pin.sym} 680 1200 0 0 {name=l58 lab=F}
 C {devices/lab_pin.sym} 720 1230 2 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 720 1200 2 0 {name=l60 lab=VSS}
 T {0.96:1, as MON} 870 1180 0 0 0.2 0.2 {}
+
+T {DC servo, nulls the mean of the input current near f0/16} 0 1370 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MSP w=2u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 2 0 {name=l901a lab=VDD}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l901b lab=DNR}
+C {devices/lab_pin.sym} 20 1530 2 0 {name=l901c lab=S}
+C {devices/lab_pin.sym} 20 1500 2 0 {name=l901d lab=VDD}
+T {1/10 of the negative half into S} 170 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MSN w=1u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1470 2 0 {name=l902a lab=S}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l902b lab=DPR}
+C {devices/lab_pin.sym} 720 1530 2 0 {name=l902c lab=VSS}
+C {devices/lab_pin.sym} 720 1500 2 0 {name=l902d lab=VSS}
+T {1/10 of the positive half out of S} 870 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=CS model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1470 2 0 {name=l903a lab=S}
+C {devices/lab_pin.sym} 1400 1530 2 0 {name=l903b lab=RF}
+T {5.4 pF, returned to RF so that S starts balanced} 1570 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MRF1 w=32u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1470 2 0 {name=l904a lab=VDD}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l904b lab=PR}
+C {devices/lab_pin.sym} 2120 1530 2 0 {name=l904c lab=RF}
+C {devices/lab_pin.sym} 2120 1500 2 0 {name=l904d lab=VDD}
+T {8 x 6.25 nA} 2270 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MRF2 w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 2 0 {name=l905a lab=RF}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l905b lab=RF}
+C {devices/lab_pin.sym} 20 1830 2 0 {name=l905c lab=RM}
+C {devices/lab_pin.sym} 20 1800 2 0 {name=l905d lab=VSS}
+T {two diodes, RF near 1.2 V} 170 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1800 0 0 {name=MRF3 w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1770 2 0 {name=l906a lab=RM}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l906b lab=RM}
+C {devices/lab_pin.sym} 720 1830 2 0 {name=l906c lab=VSS}
+C {devices/lab_pin.sym} 720 1800 2 0 {name=l906d lab=VSS}
+T {lower diode} 870 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1800 0 0 {name=MS1 w=10u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1770 2 0 {name=l907a lab=SD}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l907b lab=S}
+C {devices/lab_pin.sym} 1420 1830 2 0 {name=l907c lab=ST}
+C {devices/lab_pin.sym} 1420 1800 2 0 {name=l907d lab=VSS}
+T {pair, 4.3 uS at 300 nA} 1570 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MS2 w=10u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1770 2 0 {name=l908a lab=IN}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=l908b lab=RF}
+C {devices/lab_pin.sym} 2120 1830 2 0 {name=l908c lab=ST}
+C {devices/lab_pin.sym} 2120 1800 2 0 {name=l908d lab=VSS}
+T {sinks from IN} 2270 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MST w=96u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 2 0 {name=l909a lab=ST}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l909b lab=IB}
+C {devices/lab_pin.sym} 20 2130 2 0 {name=l909c lab=VSS}
+C {devices/lab_pin.sym} 20 2100 2 0 {name=l909d lab=VSS}
+T {48 x IB = 300 nA, the range at IN} 170 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2100 0 0 {name=MSM1 w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 2070 2 0 {name=l910a lab=VDD}
+C {devices/lab_pin.sym} 680 2100 0 0 {name=l910b lab=SD}
+C {devices/lab_pin.sym} 720 2130 2 0 {name=l910c lab=SD}
+C {devices/lab_pin.sym} 720 2100 2 0 {name=l910d lab=VDD}
+T {mirror load} 870 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2100 0 0 {name=MSM2 w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2070 2 0 {name=l911a lab=VDD}
+C {devices/lab_pin.sym} 1380 2100 0 0 {name=l911b lab=SD}
+C {devices/lab_pin.sym} 1420 2130 2 0 {name=l911c lab=IN}
+C {devices/lab_pin.sym} 1420 2100 2 0 {name=l911d lab=VDD}
+T {sources into IN} 1570 2080 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ def load(directory, name, columns):
 # ---------------------------------------------------------------------------
 
 def osc(directory, t_start=10e-6, vmid=1.65):
-    waves = load(directory, "osc.dat", ["iout_i", "iout_q", "idd", "v_a"])
+    waves = load(directory, "osc.dat", ["iout_i", "iout_q", "idd", "v_a", "v_cint"])
     t = waves["time"]
     i, q = waves["iout_i"], waves["iout_q"]
 
@@ -56,6 +56,9 @@ def osc(directory, t_start=10e-6, vmid=1.65):
         ("idd_ua",          mean_over(t, waves["idd"], win.start, win.stop) * 1e6),
         ("peak_over_final", peak_over_final),
         ("node_a_max_mv",   float(np.max(node_a)) * 1e3),
+        ("dc_i_na",         win.dc * 1e9),
+        ("dc_q_na",         win_q.dc * 1e9),
+        ("cint_v",          mean_over(t, waves["v_cint"], win.start, win.stop)),
     ]
 
 

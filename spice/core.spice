@@ -1,49 +1,49 @@
 * ---------------------------------------------------------------------------
 * core.spice  two EX-CCCII cells and the capacitor arrays
 * ---------------------------------------------------------------------------
-* Hand-written. C1 and C2 are 20 and 10 units of one 0.66 pF cap_cmim, each a
+* Hand-written. C1 and C2 are 20 and 10 units of one 0.80 pF cap_cmim, each a
 * separate instance so that every unit draws its own mismatch.
 
 * ---------------------------------------------------------------------------
-* C1, 13.2 pF
+* C1, 16.1 pF
 * ---------------------------------------------------------------------------
 .subckt c1_array PLUS MINUS
-XU1  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU2  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU3  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU4  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU5  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU6  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU7  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU8  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU9  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU10 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU11 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU12 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU13 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU14 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU15 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU16 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU17 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU18 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU19 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU20 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU1  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU2  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU3  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU4  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU5  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU6  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU7  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU8  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU9  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU10 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU11 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU12 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU13 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU14 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU15 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU16 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU17 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU18 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU19 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU20 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
 .ends c1_array
 
 * ---------------------------------------------------------------------------
-* C2, 6.6 pF
+* C2, 8.0 pF
 * ---------------------------------------------------------------------------
 .subckt c2_array PLUS MINUS
-XU1  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU2  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU3  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU4  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU5  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU6  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU7  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU8  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU9  PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
-XU10 PLUS MINUS cap_cmim w=20.9u l=20.9u m=1
+XU1  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU2  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU3  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU4  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU5  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU6  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU7  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU8  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU9  PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
+XU10 PLUS MINUS cap_cmim w=23.1u l=23.1u m=1
 .ends c2_array
 
 .subckt core VDD VSS VMID IBN1 IBP1 IBN2 IBP2 A B IOQ IOI ZR

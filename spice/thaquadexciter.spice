@@ -1,8 +1,10 @@
 * ---------------------------------------------------------------------------
 * thaquadexciter.spice  top level of the quadrature exciter
 * ---------------------------------------------------------------------------
-* Hand-written. Wire loads are estimates until the core is drawn: 5 fF plus
-* 0.1 fF per um of planned length on every net between blocks.
+* Hand-written. Wire loads are estimates on the nets between blocks: 5 fF plus
+* 0.1 fF per um of planned length. The core is drawn, so the loads inside it
+* come from its extraction, and A and B keep only their runs to the loss pair
+* and the start-up block.
 
 .include core.spice
 
@@ -18,14 +20,14 @@ XRECT  VDD VSS IBR ZR IRECT rectifier
 XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT ARM amp_integrator
 XSTART VDD VSS VMID A B CINT BIASOK ARM startup
 
-* integrator capacitor, 2.65 pF
-XCINT  CINT VSS cap_cmim w=42u l=42u m=1
+* integrator capacitor, 2.2 pF
+XCINT  CINT VSS cap_cmim w=38u l=38u m=1
 
 * ---------------------------------------------------------------------------
 * Wire loads (net, planned length)
 * ---------------------------------------------------------------------------
-XWA      A      VSS cparasitic C=35f   $ 300 um, cells, arrays, loss pair and start-up
-XWB      B      VSS cparasitic C=35f   $ 300 um
+XWA      A      VSS cparasitic C=15f   $ 100 um, loss pair and start-up
+XWB      B      VSS cparasitic C=15f   $ 100 um, start-up
 XWIBN1   IBN1   VSS cparasitic C=25f   $ 200 um
 XWIBP1   IBP1   VSS cparasitic C=25f   $ 200 um
 XWIBN2   IBN2   VSS cparasitic C=25f   $ 200 um

@@ -299,18 +299,21 @@ def test_cli_osc(tmp_path):
     shape = np.sin(angle) + 0.02 * np.sin(3 * angle)
     index = np.minimum((t * f0).astype(int), 69)
     i = 30e-9 + envelope[index] * shape
-    q = envelope[index] * np.sin(angle + math.radians(91))
+    q = -45e-9 + envelope[index] * np.sin(angle + math.radians(91))
     idd = 5e-6 + 0.2e-6 * np.sin(2 * angle)
     v_a = 1.65 + 0.2 * np.sin(angle) + np.where(t < 8e-6, 0.5, 0.0)
+    v_cint = 0.9 + 0.3 * np.exp(-t / 20e-6)
     write_dat(tmp_path / "osc.dat", t,
-              {"iout_i": i, "iout_q": q, "idd": idd, "v_a": v_a})
+              {"iout_i": i, "iout_q": q, "idd": idd, "v_a": v_a,
+               "v_cint": v_cint})
 
     result = run_cli("osc", directory=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert list(figures) == ["f0_khz", "quad_err_deg", "ipk_i_na", "ipk_q_na",
                              "thd_i_pct", "settle_cycles", "idd_ua",
-                             "peak_over_final", "node_a_max_mv"]
+                             "peak_over_final", "node_a_max_mv",
+                             "dc_i_na", "dc_q_na", "cint_v"]
     assert figures["f0_khz"] == pytest.approx(203.0, rel=1e-5)
     assert figures["quad_err_deg"] == pytest.approx(1.0, abs=0.01)
     assert figures["ipk_i_na"] == pytest.approx(392.0, rel=1e-3)
@@ -320,6 +323,9 @@ def test_cli_osc(tmp_path):
     assert figures["idd_ua"] == pytest.approx(5.0, abs=1e-4)
     assert figures["peak_over_final"] == pytest.approx(1.25, rel=1e-3)
     assert figures["node_a_max_mv"] == pytest.approx(200.0, rel=5e-3)
+    assert figures["dc_i_na"] == pytest.approx(30.0, abs=0.1)
+    assert figures["dc_q_na"] == pytest.approx(-45.0, abs=0.1)
+    assert figures["cint_v"] == pytest.approx(0.9, abs=1e-3)
 
 
 def test_cli_tune_and_drift(tmp_path, capsys):
