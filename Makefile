@@ -20,13 +20,13 @@ setup:
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-sim: netlist
+sim: netlist build/netlist/core.spice
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0 --schematic
 
 pex: netlist layout build/netlist/core.spice
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0
 
-mc: netlist
+mc: netlist build/netlist/core.spice
 	signoff sim $(CONFIG) rx capratio rect --samples 30
 
 # ---------------------------------------------------------------------------
@@ -44,7 +44,7 @@ signoff: netlist layout build/netlist/core.spice
 
 # Slow and cold at both supplies, fast and hot at 3.0 V, MOS against MIM
 # corners; results go to doc/crossings.md by hand.
-crossings: netlist
+crossings: netlist layout build/netlist/core.spice
 	signoff run crossings/crossings.toml
 
 pending:

@@ -11,10 +11,12 @@
 .include ../spice/thaquadexciter.spice
 
 * ---------------------------------------------------------------------------
-* Supply, 0 to vdd in 10 us through 10 ohm
+* Supply, 0 to vdd in 10 us through 10 ohm, with 100 pF of decoupling at the
+* pin (1 ns); without it ngspice stopped on node vdd during the start-up burst
 * ---------------------------------------------------------------------------
 VSUP  vsup  0     pwl(0 {vdd*vfloor} 10u {vdd})
 RSUP  vsup  vdd   10
+CSUP  vdd   0     100p
 
 * ---------------------------------------------------------------------------
 * Host reference and loads

@@ -6,8 +6,13 @@
 .include harness.spice
 .param vdd=3.3 vmid=1.65 code=4 iref=100n
 
+* Gear at reltol 1e-4, as in the osc deck: trapezoidal integration rings on
+* the supply node when the arm latch flips and stops with a timestep too small.
+.options method=gear reltol=1e-4
+
 * The margins are taken as the minimum over the last 100 us (about 20 cycles)
-* of a 700 us run, well after the start-up has settled at every corner.
+* of a 700 us run, well after the start-up has settled at every corner. The
+* points before 600 us are lifted out of the minimum by adding 1e6 mV.
 
 .control
 save @n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]
@@ -30,41 +35,41 @@ save @n.xdut.xamp.xmfo.nsg13_hv_nmos[vds] @n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]
 tran 50n 700u 0 50n uic
 * cells: Y stack sources and references
 let hr_xc1_top = (abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_xc1_top_mv min hr_xc1_top from=600u to=700u
+let hr_xc1_top_mv = vecmin(hr_xc1_top + 1e6*(time lt 600u))
 let hr_xc1_bot = (abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_xc1_bot_mv min hr_xc1_bot from=600u to=700u
+let hr_xc1_bot_mv = vecmin(hr_xc1_bot + 1e6*(time lt 600u))
 let hr_xc2_top = (abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_xc2_top_mv min hr_xc2_top from=600u to=700u
+let hr_xc2_top_mv = vecmin(hr_xc2_top + 1e6*(time lt 600u))
 let hr_xc2_bot = (abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_xc2_bot_mv min hr_xc2_bot from=600u to=700u
+let hr_xc2_bot_mv = vecmin(hr_xc2_bot + 1e6*(time lt 600u))
 * bias mirror outputs
 let hr_ibn1 = (abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_ibn1_mv min hr_ibn1 from=600u to=700u
+let hr_ibn1_mv = vecmin(hr_ibn1 + 1e6*(time lt 600u))
 let hr_ibn2 = (abs(@n.xdut.xbias.xmpn2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn2.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_ibn2_mv min hr_ibn2 from=600u to=700u
+let hr_ibn2_mv = vecmin(hr_ibn2 + 1e6*(time lt 600u))
 let hr_ibp1 = (abs(@n.xdut.xbias.xmnp1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmnp1.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_ibp1_mv min hr_ibp1 from=600u to=700u
+let hr_ibp1_mv = vecmin(hr_ibp1 + 1e6*(time lt 600u))
 let hr_ibp2 = (abs(@n.xdut.xbias.xmnp2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmnp2.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_ibp2_mv min hr_ibp2 from=600u to=700u
+let hr_ibp2_mv = vecmin(hr_ibp2 + 1e6*(time lt 600u))
 let hr_iff = (abs(@n.xdut.xbias.xmff.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmff.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_iff_mv min hr_iff from=600u to=700u
+let hr_iff_mv = vecmin(hr_iff + 1e6*(time lt 600u))
 let hr_ibi = (abs(@n.xdut.xbias.xmoff.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmoff.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_ibi_mv min hr_ibi from=600u to=700u
+let hr_ibi_mv = vecmin(hr_ibi + 1e6*(time lt 600u))
 let hr_ibr = (abs(@n.xdut.xbias.xmr3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmr3.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_ibr_mv min hr_ibr from=600u to=700u
+let hr_ibr_mv = vecmin(hr_ibr + 1e6*(time lt 600u))
 let hr_sum = (abs(@n.xdut.xbias.xmf.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbias.xmf.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_sum_mv min hr_sum from=600u to=700u
+let hr_sum_mv = vecmin(hr_sum + 1e6*(time lt 600u))
 * loop sources
 let hr_rect = (abs(@n.xdut.xrect.xmps.nsg13_hv_pmos[vds]) - abs(@n.xdut.xrect.xmps.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_rect_mv min hr_rect from=600u to=700u
+let hr_rect_mv = vecmin(hr_rect + 1e6*(time lt 600u))
 let hr_servo = (abs(@n.xdut.xrect.xmst.nsg13_hv_nmos[vds]) - abs(@n.xdut.xrect.xmst.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_servo_mv min hr_servo from=600u to=700u
+let hr_servo_mv = vecmin(hr_servo + 1e6*(time lt 600u))
 let hr_servo_ref = (abs(@n.xdut.xrect.xmrf1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xrect.xmrf1.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_servo_ref_mv min hr_servo_ref from=600u to=700u
+let hr_servo_ref_mv = vecmin(hr_servo_ref + 1e6*(time lt 600u))
 let hr_offset = (abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vdss]))*1000
-meas tran hr_offset_mv min hr_offset from=600u to=700u
+let hr_offset_mv = vecmin(hr_offset + 1e6*(time lt 600u))
 let hr_feed = (abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]))*1000
-meas tran hr_feed_mv min hr_feed from=600u to=700u
+let hr_feed_mv = vecmin(hr_feed + 1e6*(time lt 600u))
 let margins = vector(17)
 let margins[0] = hr_xc1_top_mv
 let margins[1] = hr_xc1_bot_mv

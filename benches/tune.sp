@@ -6,6 +6,10 @@
 .include harness.spice
 .param vdd=3.3 vmid=1.65 code=0 iref=100n
 
+* Gear at reltol 1e-4, as in the osc deck: trapezoidal integration rings on
+* the supply node when the arm latch flips and stops with a timestep too small.
+.options method=gear reltol=1e-4
+
 .control
 save v(io_i) v(vmid0)
 set wr_singlescale

@@ -18,6 +18,8 @@ C {devices/ipin.sym} -460 200 0 0 {name=p6 lab=IREF}
 C {devices/opin.sym} -460 240 0 0 {name=p7 lab=TAIL}
 C {devices/iopin.sym} -460 280 0 0 {name=p8 lab=CINT}
 C {devices/opin.sym} -460 320 0 0 {name=p9 lab=ARM}
+C {devices/ipin.sym} -460 360 0 0 {name=p10 lab=HOLD}
+C {devices/iopin.sym} -460 400 0 0 {name=p11 lab=WDOG}
 
 T {Rectified current in} 0 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MR w=50u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -136,30 +138,18 @@ C {devices/lab_pin.sym} 720 2100 2 0 {name=l82 lab=VSS}
 T {1:1} 870 2080 0 0 0.2 0.2 {}
 
 T {Integral held until the amplitude reaches 0.6 of its target, so the start-up does not wind it down} 0 2270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MGP w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 2 0 {name=l300 lab=CINT}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l301 lab=ARMN}
-C {devices/lab_pin.sym} 20 2430 2 0 {name=l302 lab=PCD}
-C {devices/lab_pin.sym} 20 2400 2 0 {name=l303 lab=VSS}
-T {gates Irect/100 into C_int} 170 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2400 0 0 {name=MG w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2370 2 0 {name=l304 lab=CINT}
-C {devices/lab_pin.sym} 680 2400 0 0 {name=l305 lab=ARMN}
-C {devices/lab_pin.sym} 720 2430 2 0 {name=l306 lab=NCD}
-C {devices/lab_pin.sym} 720 2400 2 0 {name=l307 lab=VSS}
-T {gates IREF/100 out of C_int} 870 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MA1 w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2370 2 0 {name=l308 lab=ARM}
 C {devices/lab_pin.sym} 1380 2400 0 0 {name=l309 lab=PF}
 C {devices/lab_pin.sym} 1420 2430 2 0 {name=l310 lab=VSS}
 C {devices/lab_pin.sym} 1420 2400 2 0 {name=l311 lab=VSS}
 T {filtered Irect/10, as MP2} 1570 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2400 0 0 {name=MA2 w=4u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2400 0 0 {name=MA2 w=1.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2370 2 0 {name=l312 lab=VDD}
 C {devices/lab_pin.sym} 2080 2400 0 0 {name=l313 lab=PREF}
 C {devices/lab_pin.sym} 2120 2430 2 0 {name=l314 lab=ARM}
 C {devices/lab_pin.sym} 2120 2400 2 0 {name=l315 lab=VDD}
-T {0.08 IREF, arms at 0.6 of the target} 2270 2380 0 0 0.2 0.2 {}
+T {0.03 IREF, arms at about 0.25 of the target at every code, well under the settled level, so the ripple cannot disarm it} 2270 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MA3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2670 2 0 {name=l316 lab=VDD}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l317 lab=ARM}
@@ -239,7 +229,7 @@ T {unit} 170 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 3600 0 0 {name=MSR10 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 3570 2 0 {name=l910a lab=PS9}
 C {devices/lab_pin.sym} 680 3600 0 0 {name=l910b lab=IRECT}
-C {devices/lab_pin.sym} 720 3630 2 0 {name=l910c lab=PCD}
+C {devices/lab_pin.sym} 720 3630 2 0 {name=l910c lab=CINT}
 C {devices/lab_pin.sym} 720 3600 2 0 {name=l910d lab=VDD}
 T {unit} 870 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3900 0 0 {name=MNC1 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -297,16 +287,24 @@ C {devices/lab_pin.sym} 20 4530 2 0 {name=l919c lab=NS8}
 C {devices/lab_pin.sym} 20 4500 2 0 {name=l919d lab=VSS}
 T {unit} 170 4480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 4500 0 0 {name=MNC10 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 4470 2 0 {name=l920a lab=NCD}
+C {devices/lab_pin.sym} 720 4470 2 0 {name=l920a lab=CINT}
 C {devices/lab_pin.sym} 680 4500 0 0 {name=l920b lab=IREF}
 C {devices/lab_pin.sym} 720 4530 2 0 {name=l920c lab=NS9}
 C {devices/lab_pin.sym} 720 4500 2 0 {name=l920d lab=VSS}
 T {unit} 870 4480 0 0 0.2 0.2 {}
 
-T {PF precharge, so the arm detector does not wait for PF to slew up from VSS} 0 4900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 5000 0 0 {name=MPC w=1u l=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 4970 2 0 {name=l901a lab=VDD}
-C {devices/lab_pin.sym} -20 5000 0 0 {name=l901b lab=IB}
-C {devices/lab_pin.sym} 20 5030 2 0 {name=l901c lab=PF}
-C {devices/lab_pin.sym} 20 5000 2 0 {name=l901d lab=VDD}
-T {about 2 nA PTAT from the 60 nA offset input} 170 4980 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5600 0 0 {name=MPS w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 5570 2 0 {name=lx69140 lab=PF}
+C {devices/lab_pin.sym} -20 5600 0 0 {name=lx16805 lab=HOLD}
+C {devices/lab_pin.sym} 20 5630 2 0 {name=lx20382 lab=IREF}
+C {devices/lab_pin.sym} 20 5600 2 0 {name=lx89173 lab=VSS}
+T {switch, open once the hold ends; at V(IREF) MP3 carries IREF x 1.25/5} 170 5580 0 0 0.2 0.2 {}
+T {Large-amplitude watchdog: past about 10 times the settled rectified current it empties the release timer of startup, which restarts the oscillator} 0 5800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5900 0 0 {name=MWF w=1u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 5870 2 0 {name=lx96610 lab=WDOG}
+C {devices/lab_pin.sym} -20 5900 0 0 {name=lx86433 lab=PF}
+C {devices/lab_pin.sym} 20 5930 2 0 {name=lx24778 lab=VSS}
+C {devices/lab_pin.sym} 20 5900 2 0 {name=lx12544 lab=VSS}
+T {0.25 of MP2: 3 nA at the target, 130 nA in the rail-to-rail state, against the 25 nA that charges the timer} 170 5880 0 0 0.2 0.2 {}
+T {Both 1/100 copies feed C_int directly; before the arm, the clamp of startup holds C_int on its start-level diode, which takes their 1 nA, so no node floats to a rail and nothing steps C_int at the arm} 0 2300 0 0 0.3 0.3 {}

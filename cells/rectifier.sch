@@ -130,12 +130,12 @@ C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=CS model=cap_cmim w=60u l=60u m=1
 C {devices/lab_pin.sym} 1400 1470 2 0 {name=l903a lab=S}
 C {devices/lab_pin.sym} 1400 1530 2 0 {name=l903b lab=RF}
 T {5.4 pF, returned to RF so that S starts balanced} 1570 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MRF1 w=32u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MRF1 w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1470 2 0 {name=l904a lab=VDD}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=l904b lab=PR}
 C {devices/lab_pin.sym} 2120 1530 2 0 {name=l904c lab=RF}
 C {devices/lab_pin.sym} 2120 1500 2 0 {name=l904d lab=VDD}
-T {8 x 6.25 nA} 2270 1480 0 0 0.2 0.2 {}
+T {8 x 6.25 nA; short and small, so PR is up within about 15 us of the bias} 2270 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MRF2 w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l905a lab=RF}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l905b lab=RF}
@@ -160,12 +160,12 @@ C {devices/lab_pin.sym} 2080 1800 0 0 {name=l908b lab=RF}
 C {devices/lab_pin.sym} 2120 1830 2 0 {name=l908c lab=ST}
 C {devices/lab_pin.sym} 2120 1800 2 0 {name=l908d lab=VSS}
 T {sinks from IN} 2270 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MST w=96u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MST w=12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 2 0 {name=l909a lab=ST}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l909b lab=IB}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l909b lab=STD}
 C {devices/lab_pin.sym} 20 2130 2 0 {name=l909c lab=VSS}
 C {devices/lab_pin.sym} 20 2100 2 0 {name=l909d lab=VSS}
-T {48 x IB = 300 nA, the range at IN} 170 2080 0 0 0.2 0.2 {}
+T {1:1 copy of the 300 nA diode MSTD, the range at IN} 170 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 2100 0 0 {name=MSM1 w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 2070 2 0 {name=l910a lab=VDD}
 C {devices/lab_pin.sym} 680 2100 0 0 {name=l910b lab=SD}
@@ -178,3 +178,28 @@ C {devices/lab_pin.sym} 1380 2100 0 0 {name=l911b lab=SD}
 C {devices/lab_pin.sym} 1420 2130 2 0 {name=l911c lab=IN}
 C {devices/lab_pin.sym} 1420 2100 2 0 {name=l911d lab=VDD}
 T {sources into IN} 1570 2080 0 0 0.2 0.2 {}
+T {Servo tail reference: 6 x IB, then a PMOS 1:8, so the IB node carries no large gate and the rectifier is biased before the hold ends} 0 2400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MST1 w=12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 2 0 {name=lx21856 lab=STP}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=lx76836 lab=IB}
+C {devices/lab_pin.sym} 20 2530 2 0 {name=lx56152 lab=VSS}
+C {devices/lab_pin.sym} 20 2500 2 0 {name=lx94482 lab=VSS}
+T {6 x IB = 37.5 nA; replaces a 96u/8u gate on IB that took 100 us to charge} 170 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2500 0 0 {name=MSTP w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 2470 2 0 {name=lx73546 lab=VDD}
+C {devices/lab_pin.sym} 680 2500 0 0 {name=lx60882 lab=STP}
+C {devices/lab_pin.sym} 720 2530 2 0 {name=lx58293 lab=STP}
+C {devices/lab_pin.sym} 720 2500 2 0 {name=lx49267 lab=VDD}
+T {diode} 870 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2500 0 0 {name=MSTQ w=32u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2470 2 0 {name=lx77784 lab=VDD}
+C {devices/lab_pin.sym} 1380 2500 0 0 {name=lx40131 lab=STP}
+C {devices/lab_pin.sym} 1420 2530 2 0 {name=lx99246 lab=STD}
+C {devices/lab_pin.sym} 1420 2500 2 0 {name=lx13620 lab=VDD}
+T {8 x = 300 nA} 1570 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2500 0 0 {name=MSTD w=12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2470 2 0 {name=lx52084 lab=STD}
+C {devices/lab_pin.sym} 2080 2500 0 0 {name=lx21863 lab=STD}
+C {devices/lab_pin.sym} 2120 2530 2 0 {name=lx12527 lab=VSS}
+C {devices/lab_pin.sym} 2120 2500 2 0 {name=lx28734 lab=VSS}
+T {diode of the servo tail} 2270 2480 0 0 0.2 0.2 {}

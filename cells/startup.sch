@@ -16,7 +16,9 @@ C {devices/iopin.sym} -560 120 0 0 {name=p4 lab=A}
 C {devices/iopin.sym} -560 160 0 0 {name=p5 lab=B}
 C {devices/iopin.sym} -560 200 0 0 {name=p6 lab=CINT}
 C {devices/ipin.sym} -560 240 0 0 {name=p7 lab=BIASOK}
-C {devices/ipin.sym} -560 280 0 0 {name=p8 lab=ARM}
+C {devices/iopin.sym} -560 280 0 0 {name=p8 lab=ARM}
+C {devices/opin.sym} -560 320 0 0 {name=p9 lab=HOLD}
+C {devices/iopin.sym} -560 360 0 0 {name=p10 lab=TMR}
 
 T {Bias current in} 0 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -27,12 +29,12 @@ C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
 T {100 nA at code 4} 170 -20 0 0 0.2 0.2 {}
 
 T {Start level of C_int, replica of the trim device} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=ML w=7u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=ML w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l5 lab=LVL}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l6 lab=BIASOK}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l8 lab=VDD}
-T {start level of C_int, trim about a third of its settled value at every corner} 170 280 0 0 0.2 0.2 {}
+T {start level of C_int: trim 0.57 (ff_hot) to 0.77 (ss_cold) of its settled value, under it at every code and sample so the clamp never holds a dying oscillation}  170 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MLR w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 2 0 {name=l9 lab=LVL}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l10 lab=LVL}
@@ -172,3 +174,11 @@ C {devices/lab_pin.sym} 680 1500 0 0 {name=l261 lab=ARM}
 C {devices/lab_pin.sym} 720 1530 2 0 {name=l262 lab=LVL}
 C {devices/lab_pin.sym} 720 1500 2 0 {name=l263 lab=VSS}
 T {C_int back to its start level while the amplitude is under 0.7 of its target, so a dead oscillation restarts} 870 1480 0 0 0.2 0.2 {}
+
+T {Arm reset during the hold} 0 3000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3100 0 0 {name=MAR w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3070 2 0 {name=l902a lab=VDD}
+C {devices/lab_pin.sym} -20 3100 0 0 {name=l902b lab=HOLDN}
+C {devices/lab_pin.sym} 20 3130 2 0 {name=l902c lab=ARM}
+C {devices/lab_pin.sym} 20 3100 2 0 {name=l902d lab=VDD}
+T {returns ARM to its disarmed state while HOLD is high} 170 3080 0 0 0.2 0.2 {}

@@ -117,3 +117,233 @@ Two further cases were found by reading the plan and the specification.
      - not built yet: the model must take Rx, gains and delays at codes 0, 4
        and 15 and be compared with the tune bench at codes 0 and 15
      - open items
+
+3 Review of the first circuit
+=============================
+
+The first circuit that oscillated was read as netlists and run again whole,
+with a harmonic fit of every osc run and 30 fixed-seed mismatch samples of the
+osc bench at tt. The cases below were found there. Each names the run that
+now covers it; results stand in section 5 of the README and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - DC latch under mismatch: one sample never oscillates, node B 34 mV
+       above VMID, the DC of the X2 port read as amplitude and the tail
+       raised past the DC-stability bound
+     - high
+     - DC servo ahead of the rectifier, largest tail under the bound
+       (k2 = 2.2, limit of 4 Ib on the trim and fast attack)
+     - locked 30-sample osc rows; recovery (IREF at a tenth for 300 us)
+   * - 13
+     - Arm comparator held in its low-amplitude state, C_int clamped at
+       its start level, IO_I 242 nA
+     - high
+     - arm threshold at 0.45 of the target from 15 and 128 um2 devices;
+       the filter node held at the IREF diode during the hold; start level
+       of C_int near the settled trim, where the proportional path alone
+       holds at least 0.7 of the target
+     - amplitude_i_mismatch, amplitude_q_mismatch, loop_cint_mismatch
+   * - 14
+     - Amplitude spread of 13% from the 10 um2 copies of the integral path
+     - high
+     - 1/100 copies built as ten unit devices in series, 250 and 500 um2
+     - amplitude_i_mismatch, amplitude_q_mismatch
+   * - 15
+     - Output DC up to 288 nA
+     - medium
+     - printed as dc_i_na and dc_q_na; stretch rows of 40 nA
+     - output_dc_i, output_dc_q and their mismatch rows (stretch)
+   * - 16
+     - Amplitude centred 9 to 11% high
+     - medium
+     - cause found (copies of 2 um against 10 um length, see the design
+       failure notes); unit copies and kR = 1.94
+     - amplitude_i, amplitude_q at both supplies
+   * - 17
+     - Harmonics 3 to 6 on IO_I alone
+     - low
+     - not worked on yet
+     - thd, thd_typical (stretch)
+   * - 18
+     - Headroom read at one instant inside the start-up
+     - low
+     - minimum of VDS - VDSsat over the last 100 us of a 700 us run
+     - headroom at ss_cold, 3.0 and 3.6 V
+   * - 19
+     - start_peak run only at the corner's own supply
+     - low
+     - row run at 3.0 and 3.6 V
+     - start_peak
+   * - 20
+     - Leaf schematics without wires
+     - low
+     - not worked on yet
+     - reading
+
+4 Review of revision 3 (DC in the current domain)
+=================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A core DC servo at node B turns the current into C2 and moves IO_Q
+     - high
+     - no core DC servo is used
+     - quadrature, path_phase
+   * - 22
+     - Output mirrors large enough for 30 nA of DC lag 13 to 27 degrees
+     - high
+     - output DC kept as a stretch row; the output mirrors of exccii_b
+       grew 3 times in area only, with their replica in exccii_a
+     - quadrature_mismatch, path_phase, core_quadrature
+   * - 23
+     - The amplitude budget left out the Q chain and k
+     - high
+     - Q replica mirrors 3 times larger, kQ retuned with C2
+     - amplitude_q_mismatch
+   * - 24
+     - A core servo winds up during the start-up hold
+     - medium
+     - no core servo; the detector servo is local to the rectifier
+     - settling, recovery
+   * - 25
+     - The landed tail limit lies above the DC-stability bound
+     - high
+     - k2 = 2.2 and a limit of 4 Ib on the trim and fast attack, with the
+       proportional sink beside it
+     - recovery, locked 30-sample osc rows
+
+5 Review of revision 4 (the circuits of the five rules)
+=======================================================
+
+The changed plan (detector servo, tail limit, unit copies of the integral
+path, arm threshold, output DC printed) was given with the specification to
+one reviewer who had no part in it and worked by reading and hand
+calculation, before the revision was simulated. Its five cases follow, with
+the fix taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The servo capacitor returned to the rectifier's bias node R (6.25 nA,
+       about 11 Mohm) pushes 17 nA peak into it at 170 nA on ZR, cuts off
+       the lower bias chain for part of each cycle and, with a DC of 130 to
+       150 nA at start-up, pulls R down by 0.3 to 0.75 V
+     - high
+     - the servo capacitor and the pair's reference gate return to their own
+       node RF, two diodes at 50 nA
+     - rectifier_offset (rect, 30 samples); osc at every corner
+   * - R2
+     - Servo range of 32 IB is 155 nA at -40 C against up to 173 nA of DC at
+       ZR in the worst sample at the tail limit
+     - medium
+     - tail of 48 IB (300 nA at 27 C, 233 nA at -40 C)
+     - locked 30-sample osc rows; crossings
+   * - R3
+     - One series limiter of 3.25 Ib under the proportional, trim and
+       fast-attack sinks squeezes every sink (incremental gain 0.42 to 0.48,
+       three times the settled tail out of reach, damping ratio down to 0.6)
+     - high
+     - held in part: the first cut with the proportional sink inside the
+       limiter overshot 21.8% on the IREF step and ran away at start-up at
+       ss_cold (design failure notes). k2 went to 2.2, the limit to 4 Ib on
+       the trim and fast attack alone, and the proportional sink stays beside
+       the limiter
+     - loop_stability (agc) at every corner; start_peak; recovery
+   * - R4
+     - Q/I spread of 4.5% sigma exceeds the 8.5% IO_Q budget at 3 sigma
+     - medium
+     - output mirrors of exccii_b and the Q replica mirrors 3 times larger;
+       the k mirror was left, since its larger poles raised the settled loss
+       by 60% and cut f0 by 7%
+     - amplitude_q_mismatch
+   * - R5
+     - 1224 um2 of gate on IRECT puts its pole near 1.5 f0 and delays the
+       fast attack
+     - low
+     - unit copies cut the gate area to 650 um2 (MR 50u/5u, fast-attack copy
+       at half scale)
+     - start_peak
+
+6 Review of revision 5 (start-up and restart)
+=============================================
+
+Revision 5 changed the start-up and the amplitude loop only: the filter node
+of the proportional path held at the IREF diode during the hold, a faster
+bias start of the rectifier, a start level of C_int raised to 13.5u/8u with
+the arm level at 0.45, the arm latch and the gating switches of the integral
+path removed, and a watchdog on the filter node that empties the release
+timer. The circuits had already been simulated at code 4 when the
+specification and the changed plan were given to one reviewer who had no
+part in them and worked by reading and hand calculation. Its four cases
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The start level scales with the bias and the proportional gain does
+       not, so at code 0 at ss_cold the proportional path alone holds the
+       amplitude under the arm level and C_int stays clamped (about 140 nA
+       by hand)
+     - high
+     - confirmed, 52 nA (tune at ss_cold, schematic, start level 13.5u/8u)
+       and 167 nA with the start level back at 8u/8u and the arm at 0.25,
+       which by hand is the integrator at the end of its range. The offset that
+       cancels the settled proportional current still comes from the bias
+       and not from IREF
+     - open item amplitude_codes (no row measures the amplitude at codes 0
+       and 15)
+   * - R7
+     - The proportional sink sits outside the tail limiter, so at code 0
+       the tail passes 0.7 k2 G2 x 2nUT at 1.2 to 1.5 times IREF of
+       rectified current, and by far in the rail-to-rail state
+     - high
+     - not fixed; the rail-to-rail state is now left through the watchdog
+       on the filter node
+     - open item proportional_limit
+   * - R8
+     - The standing current into PF grows with the code and temperature
+       while the arm reference does not, so at code 15 and 85 C the arm
+       trips at 3% of the target and the clamp does nothing
+     - medium
+     - the standing current MPC was removed, since the hold precharges PF;
+       the arm reference MA2 went to 1.5u/5u, about 0.25 of the target at
+       every code
+     - locked 30-sample osc rows (osc at tt, extracted core)
+   * - R9
+     - A restart by the filter-node watchdog holds for only 2 to 13 us,
+       and the hold does not reset the rectifier's servo node
+     - low
+     - not fixed; the restart after the VMID step settles within the
+       recovery window at tt
+     - recovery at tt (0.74%); open item restart_hold

@@ -17,8 +17,8 @@ XBIAS  VDD VSS IPTAT CODE0 CODE1 CODE2 CODE3 IBN1 IBP1 IBN2 IBP2 IFF IBI IBR BIA
 XCORE  VDD VSS VMID IBN1 IBP1 IBN2 IBP2 A B IO_Q IO_I ZR core
 XLOSS  VDD VSS VMID A A TAIL gm_loss
 XRECT  VDD VSS IBR ZR IRECT rectifier
-XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT ARM amp_integrator
-XSTART VDD VSS VMID A B CINT BIASOK ARM startup
+XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT ARM HOLD TMR amp_integrator
+XSTART VDD VSS VMID A B CINT BIASOK ARM HOLD TMR startup
 
 * integrator capacitor, 2.2 pF
 XCINT  CINT VSS cap_cmim w=38u l=38u m=1
@@ -41,6 +41,8 @@ XWIRECT  IRECT  VSS cparasitic C=15f   $ 100 um
 XWTAIL   TAIL   VSS cparasitic C=10f   $ 50 um
 XWCINT   CINT   VSS cparasitic C=10f   $ 50 um
 XWARM    ARM    VSS cparasitic C=15f   $ 100 um
+XWHOLD   HOLD   VSS cparasitic C=15f   $ 100 um
+XWTMR    TMR    VSS cparasitic C=15f   $ 100 um
 XWIOI    IO_I   VSS cparasitic C=25f   $ 200 um to the pin
 XWIOQ    IO_Q   VSS cparasitic C=25f   $ 200 um to the pin
 

@@ -81,12 +81,12 @@ hand-written SPICE.
 | Cell | Function |
 |---|---|
 | exccii_a | translinear core, X2 with Z2N (k = 0.6), IO_Q through a replica of the I path |
-| exccii_b | translinear core, X1 with Z1N (k2 = 1.4), X2 to IO_I (kI = 5) and the rectifier (kR = 2) |
+| exccii_b | translinear core, X1 with Z1N (k2 = 2.2), X2 to IO_I (kI = 5) and the rectifier (kR = 1.94) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
-| rectifier | class-AB current-mode full-wave rectifier |
-| amp_integrator | PI loop: 1/100 integral path held until the amplitude is up, proportional path with ripple filter, fast attack (gain 10), PTAT feed-forward and offset, limit of about 12 Ib on the trim |
+| rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
+| amp_integrator | PI loop: 1/100 integral path (unit devices in series) clamped until the amplitude passes 0.25 of the target, proportional path with ripple filter precharged during the hold, fast attack, PTAT feed-forward and offset, limit of 4 Ib on the trim and fast attack, watchdog on the filter node |
 | bias_mirror | code switching and one copy of Ib for each branch |
-| startup | hold of A, B and C_int, release timer, seed, watchdog restart, return of C_int to its start level while the amplitude is low |
+| startup | hold of A, B and C_int, release timer, seed, watchdog restart, clamp of C_int to its start level until armed |
 
 ## 5 Use
 
@@ -94,18 +94,23 @@ hand-written SPICE.
 judges every row, and only its last line SIGNOFF PASS is signed off. The kit
 must be installed under $PDK_ROOT, with ngspice and xschem on the path.
 
-Set up and run the oscillator at one corner (prints f0, phase error,
-amplitude and THD):
+Install the Python packages and run the oscillator at one corner on the
+schematic (prints f0, phase error, amplitude, THD and output DC):
 
-    make sim CORNER=ss_cold
+    python3 -m pip install -r requirements.txt && make sim CORNER=ss_cold
 
-Run the measurement tests:
+Run the measurement and layout-rule tests:
 
-    python3 -m pip install numpy scipy pytest && make test
+    make test
 
-Other targets: `make netlist` (xschem to SPICE), `make mc` (mismatch runs of
-rx, capratio and rect), `make signoff` (the whole sign-off). The layout, model
-and datasheet targets are not built yet and fail with a message.
+Other targets: `make netlist` (xschem to SPICE), `make layout` (the core in
+Magic), `make drc`, `make lvs` (Magic and netgen), `make pex` (osc on the
+extracted core), `make rules`, `make mc` (mismatch runs of rx, capratio and
+rect), `make crossings` and `make signoff` (the whole sign-off of the core
+and the top). The model, sweep-tune and datasheet targets are not built yet
+and fail with a message. The klayout Python module comes from pip
+(requirements.txt), since the klayout package of the distribution does not
+serve it to python3.
 
 ## 6 Layout of the project
 

@@ -116,3 +116,135 @@ settling to 142 and 121 cycles at ff_hot, so 12 Ib was kept. With the limiter
 in series with every sink, the feed-forward sink lost its headroom (-23 mV at
 ss_cold), so the limiter now serves the trim and fast-attack sinks alone
 (recovery worst 1.9% at ff_hot, headroom 253 mV at ss_cold).
+
+## 15. Whole oscillator out of its window under mismatch
+In 30 mismatch samples of the osc bench at tt (schematic, before the changes
+below) one sample never oscillated, one settled at 242 nA with its integral
+path held, and six missed 320 to 480 nA. Three causes were found. The DC of
+the X2 port of exccii_b reached the rectifier as amplitude, the tail could
+then rise past the DC-stability bound of the core, and the arm comparator
+(0.7 IREF from 1 um wide devices) could hold the integral path. The spread
+of the others came from the 1/100 copies of the integral path, four
+weak-inversion pairs of 8 to 40 um2. The rectifier now has a DC servo, the
+tail limit sits under the bound, the arm threshold has a margin of 2, and
+each 1/100 copy comes straight off its diode. IO_I then spread from 386 to
+416 nA over the 30 samples (osc at tt, schematic).
+
+## 16. Amplitude centred 10% high
+With the rebuilt integral path (60u/6u diode against a 6u/60u copy) the
+amplitude still settled 10% high, and a 20u/2u diode moved it by another 9%.
+A DC check of the mirrors showed the cause: a hv PMOS copy of W/L 0.1 carries
+0.94 of its nominal current at L = 10 um and 0.80 at L = 40 um against a
+diode of L = 2 um, and an NMOS copy of L = 100 um carries 1.8 times its
+nominal. The landed circuit had the same error in both paths, but not
+exactly. Each 1/100 copy is now ten unit devices in series, of the same size
+as the units of its diode (PMOS 5u/5u, NMOS 5u/10u), so both see the same
+short-channel shift. The ratio is then 1.014 and 0.959 of nominal at tt, ss
+and ff alike, and kR = 1.94 centres IO_I on 400 nA.
+
+## 17. Larger loop mirrors moved f0 and the loss
+The k and k2 mirrors and the output mirrors were all made three times larger
+for matching. The extra delay in the Z1N and Z2N paths raised the settled
+tail from 191 to 304 nA and lowered f0 to 181 kHz (osc at tt). Only the
+output mirrors of exccii_b and the Q replica mirrors kept the larger size,
+since they are outside the oscillation loop.
+
+## 18. Start-up runaway at ss_cold under the tail limit
+With one limiter of 3.25 Ib under the proportional, trim and fast-attack
+sinks, the start-up ran away at ss_cold (IO_I over 8 uA, node B 70 mV off
+VMID, envelope peak 20 times the settled amplitude) before the loop caught
+it. In weak inversion the limiter's source node rises as the sinks draw, so
+it squeezes every sink, and at -40 C the fast attack reached only 300 nA of
+tail. The same limiter with the proportional sink inside it overshot 21.8% on
+the 10% IREF step (agc at tt). k2 was raised from 1.4 to 2.2, which raises the
+DC-stability bound to about 7 Ib, with C1 and C2 raised to 0.80 pF units to
+hold f0. The limit is now 4 Ib on the trim and fast attack, and the
+proportional sink sits beside it. The overshoot is 0.02% (agc at tt).
+
+## 19. Start-up at a wrong amplitude at ss_cold
+A start level of C_int raised toward the settled trim (start-level source
+15u/8u) cut the start-up peak to 1.17 to 1.39 at tt, but at ss_cold the start
+trim exceeded the settled one. The amplitude then stayed at 164 nA, under the
+arm threshold, so C_int stayed clamped at its start level (osc at ss_cold).
+The start-level source is now 7u/8u, a third of the settled trim at every
+corner. The start-up peak is then 2.8 to 3.4 (osc at tt, extracted core) and
+stays an open item.
+
+## 20. Timestep too small in two mismatch samples
+Two of the first eight samples stopped during the start-up burst with a
+timestep too small on node vdd. The osc deck now integrates with gear at
+reltol 1e-4, as the recovery deck does.
+
+## 21. f0 and quadrature moved by the extraction
+The extracted core ran at 182.7 kHz against 194.7 kHz on the schematic, and
+its quadrature moved from -0.33 to -0.97 degrees (osc at tt). The internal
+nodes of the cells gained 20 to 40 fF each. k2 went from 2.0 to 2.2 (f0
+191.4 kHz extracted) and the gate load of the Q replica was cut from 32.8 to
+29.3 um, which set the extracted core's path error to -0.1 degrees and the
+osc quadrature to -0.27 degrees.
+
+## 22. Runaway into a rail-to-rail limit cycle at code 15 and at ss_cold
+At code 15 (tune at tt and ss_cold) and at -40 C (drift at tt) the start-up
+ran into a 735 to 830 kHz limit cycle with node A swinging 1.0 to 2.4 V and
+IO_I at 120 uA; at ss_cold the osc deck at code 4 did the same (probe of the
+tune deck at code 4, schematic). Once node A leaves the loss pair's linear
+range, the pair's conductance falls as 1/amplitude while the class-AB core
+keeps its gain, so no tail can pull the amplitude back. Two delays let the
+start-up get there. The rectifier's bias node IB carried the 96u/8u gate of
+the servo tail, so at 6.25 nA it charged for about 110 us and the rectifier
+gave no output for the first 20 us of oscillation at code 4 and all of it at
+code 15, where the hold ends sooner. And the filter node PF of the
+proportional path started near VSS, so the proportional sink stayed off
+until PF had slewed 0.4 V. The servo tail now mirrors IB through a 6x copy
+and a PMOS 1:8 into its own diode, MRF1 went to 8u/1u, PF is held at the
+IREF diode during the hold, and the arm level went to 0.45 of the target.
+The f0 ratio is then 3.84 to 3.86 with no runaway (tune at tt, ss_cold and
+ff_hot, schematic). A start level of C_int raised from 7u/8u to 13.5u/8u
+gave a start-up peak of 1.0 to 1.44 at every corner and supply (osc,
+schematic), but it was taken back (entry 26).
+
+## 23. Timestep too small when the arm latch flips
+With the faster start-up the agc, drift and osc decks stopped at 167 us at tt
+with a timestep too small on node vdd, at the instant the arm latch flips:
+the trapezoidal rule rang on the supply node after the edge. The agc, drift,
+tune and headroom decks now integrate with gear at reltol 1e-4, as the osc and
+recovery decks do, and the harness has 100 pF of decoupling at the supply pin.
+
+## 24. VMID step left the oscillator in the rail-to-rail state
+The 0.1 V step of VMID (recovery at tt, schematic) threw the core into the
+rail-to-rail limit cycle of entry 22, with node A within one threshold of
+VMID, so the watchdog of node voltages did not fire, and IO_I stayed at 93 uA.
+A second watchdog now sits on the filter node PF of the proportional path: a
+1u/32u copy of its diode (0.25 of it) sinks 3 nA at the target and about
+130 nA in that state, against the 25 nA that charges the release timer, and
+empties the timer. The restart then came 450 us after the step and missed
+the recovery window, because the arm latch added for sample 19 (entry 15)
+stayed set through the short hold: C_int was left free and ran down for 300
+us before the amplitude grew. The latch was removed. With the arm level at
+0.45 of the target the settled amplitude sits more than twice the arm
+level, so the ripple cannot disarm the loop. The recovery is then 0.74%
+(recovery at tt, schematic).
+
+## 25. Step of C_int at the arm
+The 1/100 copies of the integral path fed C_int through two switches, and
+while they were open their output nodes ran to VDD and VSS. At the arm both
+nodes were dumped onto C_int, a step of +10 mV (about 30% of trim) and a
+sharp edge on which ngspice stopped in two of 30 samples (osc at tt, extracted
+core). The copies now feed C_int directly: before the arm, the clamp of
+startup holds C_int on its start-level diode, which takes their 1 nA.
+
+## 26. Dying sample and a stuck code 0 with a high start level
+With the start level at 13.5u/8u (entry 22) one of 30 samples died (osc at
+tt, extracted core, sample 13): its start trim exceeded the settled one by
+more than the proportional path can return, so the amplitude decayed under
+the arm level while the clamp held C_int. At code 0 at ss_cold the amplitude
+stayed at 52 nA for the same reason (tune at ss_cold, schematic), since the
+start level scales with the bias and the proportional gain does not. A
+reader of the revision found the code-0 case by hand before the run showed
+it (design review, sixth table). The start level went back to 8u/8u, 0.57 to
+0.77 of the settled trim, so the clamp can only hold a growing oscillation,
+the standing 2 nA into PF was removed (it grew with the code while the arm
+reference did not) and the arm level went to 0.25 of the target. The 30
+samples then hold every locked row (osc at tt, extracted core), but the
+start-up peak is 2.07 to 2.23 at tt and stays an open item, and code 0 at
+ss_cold still settles at 167 nA (tune at ss_cold, schematic).
