@@ -10,15 +10,13 @@
 * the supply node when the arm latch flips and stops with a timestep too small.
 .options method=gear reltol=1e-4
 
+* The core is extracted here and its devices are renumbered, so the Y-stack
+* sources of the cells are taken in the cellheadroom deck.
 * The margins are taken as the minimum over the last 100 us (about 20 cycles)
 * of a 700 us run, well after the start-up has settled at every corner. The
 * points before 600 us are lifted out of the minimum by adding 1e6 mV.
 
 .control
-save @n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vds] @n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vds] @n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vds] @n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vdss]
 save @n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds] @n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]
 save @n.xdut.xbias.xmpn2.nsg13_hv_pmos[vds] @n.xdut.xbias.xmpn2.nsg13_hv_pmos[vdss]
 save @n.xdut.xbias.xmnp1.nsg13_hv_nmos[vds] @n.xdut.xbias.xmnp1.nsg13_hv_nmos[vdss]
@@ -33,15 +31,6 @@ save @n.xdut.xrect.xmrf1.nsg13_hv_pmos[vds] @n.xdut.xrect.xmrf1.nsg13_hv_pmos[vd
 save @n.xdut.xamp.xmo2.nsg13_hv_pmos[vds] @n.xdut.xamp.xmo2.nsg13_hv_pmos[vdss]
 save @n.xdut.xamp.xmfo.nsg13_hv_nmos[vds] @n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]
 tran 50n 700u 0 50n uic
-* cells: Y stack sources and references
-let hr_xc1_top = (abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc1.xmpt.nsg13_hv_pmos[vdss]))*1000
-let hr_xc1_top_mv = vecmin(hr_xc1_top + 1e6*(time lt 600u))
-let hr_xc1_bot = (abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc1.xmnt.nsg13_hv_nmos[vdss]))*1000
-let hr_xc1_bot_mv = vecmin(hr_xc1_bot + 1e6*(time lt 600u))
-let hr_xc2_top = (abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xc2.xmpt.nsg13_hv_pmos[vdss]))*1000
-let hr_xc2_top_mv = vecmin(hr_xc2_top + 1e6*(time lt 600u))
-let hr_xc2_bot = (abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xc2.xmnt.nsg13_hv_nmos[vdss]))*1000
-let hr_xc2_bot_mv = vecmin(hr_xc2_bot + 1e6*(time lt 600u))
 * bias mirror outputs
 let hr_ibn1 = (abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]))*1000
 let hr_ibn1_mv = vecmin(hr_ibn1 + 1e6*(time lt 600u))
@@ -70,24 +59,20 @@ let hr_offset = (abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xm
 let hr_offset_mv = vecmin(hr_offset + 1e6*(time lt 600u))
 let hr_feed = (abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]))*1000
 let hr_feed_mv = vecmin(hr_feed + 1e6*(time lt 600u))
-let margins = vector(17)
-let margins[0] = hr_xc1_top_mv
-let margins[1] = hr_xc1_bot_mv
-let margins[2] = hr_xc2_top_mv
-let margins[3] = hr_xc2_bot_mv
-let margins[4] = hr_ibn1_mv
-let margins[5] = hr_ibn2_mv
-let margins[6] = hr_ibp1_mv
-let margins[7] = hr_ibp2_mv
-let margins[8] = hr_iff_mv
-let margins[9] = hr_ibi_mv
-let margins[10] = hr_ibr_mv
-let margins[11] = hr_sum_mv
-let margins[12] = hr_rect_mv
-let margins[13] = hr_servo_mv
-let margins[14] = hr_servo_ref_mv
-let margins[15] = hr_offset_mv
-let margins[16] = hr_feed_mv
+let margins = vector(13)
+let margins[0] = hr_ibn1_mv
+let margins[1] = hr_ibn2_mv
+let margins[2] = hr_ibp1_mv
+let margins[3] = hr_ibp2_mv
+let margins[4] = hr_iff_mv
+let margins[5] = hr_ibi_mv
+let margins[6] = hr_ibr_mv
+let margins[7] = hr_sum_mv
+let margins[8] = hr_rect_mv
+let margins[9] = hr_servo_mv
+let margins[10] = hr_servo_ref_mv
+let margins[11] = hr_offset_mv
+let margins[12] = hr_feed_mv
 let headroom_min_mv = vecmin(margins)
 print headroom_min_mv
 .endc

@@ -16,9 +16,11 @@ set wr_singlescale
 set wr_vecnames
 
 * code 0
+* The first step follows tstep; at 100n the extracted core at ff_hot stopped
+* on node vdd 1 ns into the run, so code 0 keeps the 50n of the osc deck.
 alterparam code=0
 reset
-tran 100n 1.2m 0 100n uic
+tran 50n 1.2m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 wrdata tune_lo.dat iout_i
 

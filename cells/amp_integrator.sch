@@ -76,12 +76,12 @@ C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CP model=cap_cmim w=25u l=25u m=1
 C {devices/lab_pin.sym} 1400 1170 2 0 {name=l45 lab=PF}
 C {devices/lab_pin.sym} 1400 1230 2 0 {name=l46 lab=VSS}
 T {0.94 pF, pole near 50 kHz} 1570 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MP3 w=20u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MP3 w=40u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 2 0 {name=l47 lab=TAIL}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l48 lab=PF}
 C {devices/lab_pin.sym} 2120 1230 2 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2120 1200 2 0 {name=l50 lab=VSS}
-T {Kp = 1.0, crossover near f0/35} 2270 1180 0 0 0.2 0.2 {}
+T {Kp = 2, crossover near f0/17; at Kp = 1 the loop wandered at code 15, where MT gives five times the integral gain of code 4} 2270 1180 0 0 0.2 0.2 {}
 
 T {Fast attack above 2 x IREF, 1.27 x the settled peak} 0 1370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MF1 w=25u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 720 1830 2 0 {name=l71 lab=TAIL}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l72 lab=IB}
 C {devices/lab_pin.sym} 720 1770 2 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 720 1800 2 0 {name=l74 lab=VDD}
-T {cancels the standing proportional current} 870 1780 0 0 0.2 0.2 {}
+T {0.3 Ib offset, lets the trim run under the feed-forward} 870 1780 0 0 0.2 0.2 {}
 
 T {PTAT feed-forward} 0 1970 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MFF w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -308,3 +308,9 @@ C {devices/lab_pin.sym} 20 5930 2 0 {name=lx24778 lab=VSS}
 C {devices/lab_pin.sym} 20 5900 2 0 {name=lx12544 lab=VSS}
 T {0.25 of MP2: 3 nA at the target, 130 nA in the rail-to-rail state, against the 25 nA that charges the timer} 170 5880 0 0 0.2 0.2 {}
 T {Both 1/100 copies feed C_int directly; before the arm, the clamp of startup holds C_int on its start-level diode, which takes their 1 nA, so no node floats to a rail and nothing steps C_int at the arm} 0 2300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MOQ w=28u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1770 2 0 {name=lx50518 lab=VDD}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=lx73971 lab=PREF}
+C {devices/lab_pin.sym} 1420 1830 2 0 {name=lx55166 lab=TAIL}
+C {devices/lab_pin.sym} 1420 1800 2 0 {name=lx43147 lab=VDD}
+T {0.7 IREF into the tail: cancels most of the settled proportional current, which follows IREF and not the bias, so the trim scales with the code; a full copy rang the loop on an IREF step} 1570 1780 0 0 0.2 0.2 {}

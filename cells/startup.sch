@@ -29,12 +29,12 @@ C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
 T {100 nA at code 4} 170 -20 0 0 0.2 0.2 {}
 
 T {Start level of C_int, replica of the trim device} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=ML w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=ML w=10u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l5 lab=LVL}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l6 lab=BIASOK}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l8 lab=VDD}
-T {start level of C_int: trim 0.57 (ff_hot) to 0.77 (ss_cold) of its settled value, under it at every code and sample so the clamp never holds a dying oscillation}  170 280 0 0 0.2 0.2 {}
+T {2.5 x BIASOK: start trim 250 nA at code 4, under the 4 Ib limit; a start at the limit killed code 15 at ff_hot and 13 of 30 mismatch samples} 170 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MLR w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 2 0 {name=l9 lab=LVL}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l10 lab=LVL}

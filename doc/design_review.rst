@@ -317,12 +317,11 @@ follow.
        by hand)
      - high
      - confirmed, 52 nA (tune at ss_cold, schematic, start level 13.5u/8u)
-       and 167 nA with the start level back at 8u/8u and the arm at 0.25,
-       which by hand is the integrator at the end of its range. The offset that
-       cancels the settled proportional current still comes from the bias
-       and not from IREF
-     - open item amplitude_codes (no row measures the amplitude at codes 0
-       and 15)
+       and 167 nA with the start level back at 8u/8u. MOQ, a 0.7 copy of
+       IREF into the tail, now cancels most of the settled proportional
+       current, so the trim scales with the code
+     - rows amplitude_code_0 and amplitude_code_15 (tune at every corner,
+       extracted core): 340 nA at code 0 and 423 nA at code 15 at ss_cold
    * - R7
      - The proportional sink sits outside the tail limiter, so at code 0
        the tail passes 0.7 k2 G2 x 2nUT at 1.2 to 1.5 times IREF of
@@ -347,3 +346,53 @@ follow.
      - not fixed; the restart after the VMID step settles within the
        recovery window at tt
      - recovery at tt (0.74%); open item restart_hold
+
+7 Review of revision 6 (IREF copy in the tail)
+==============================================
+
+Revision 6 added MOQ, a 0.7 copy of IREF into the tail, doubled the
+proportional gain (MP3 40u/16u) and set the start level of C_int to 2.5
+times BIASOK into a start-level diode equal to MT. The osc run at tt on the
+extracted core had been made when the specification and the changed plan
+were given to one reviewer who had no part in them and worked by reading
+and hand calculation. Its three cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At code 4 the tail at the release is about 135 nA against a settled
+       348 nA, while PF sits on the IREF diode and the proportional path
+       lags by the 27 us of its log-domain filter, so the envelope grows
+       by e every 10 us and peaks at about twice the target
+     - high
+     - not fixed; a start trim near the settled one with PF precharged to
+       half the target is the suggested fix, and needs R12 first
+     - row start_peak (osc at tt, extracted core, 1.83 to 2.10); open
+       item start_peak
+   * - R11
+     - MLIM runs in weak inversion in series with MT and the fast attack
+       MF4, so TAILS sits near 37 mV, both devices run in triode, and the
+       sum is S L/(S + L) rather than the smaller of the two: the start
+       trim is 190 instead of 250 nA and the fast attack brakes only near
+       2.2 times the target
+     - high
+     - not fixed; limiting MT and MF4 at their gates would keep both
+       saturated
+     - row start_peak; open item limiter_series
+   * - R12
+     - The start trim follows the bias while the settled trim is about
+       (alpha + 0.175) Ib - 1.3 IREF, so at code 15 at ff_hot the start
+       trim lies 340 to 420 nA under the settled one and the start-up burst
+       reaches 2.7 to 3.1 times the target
+     - medium
+     - not fixed; confirmed by a probe of the tune deck at code 15 at
+       ff_hot (extracted core), which peaks at 1.2 uA and is within 10% of
+       its final 450 nA after about 450 us
+     - no row; open item start_codes

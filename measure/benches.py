@@ -71,13 +71,22 @@ def f0_of(directory, name):
     return window(waves["time"], waves["iout_i"], CURRENT_FLOOR).f0
 
 
+def f0_and_amplitude(directory, name):
+    waves = load(directory, name, ["iout_i"])
+    t, i = waves["time"], waves["iout_i"]
+    win = window(t, i, CURRENT_FLOOR)
+    return win.f0, amplitude(t, i, win)
+
+
 def tune(directory):
-    low = f0_of(directory, "tune_lo.dat")
-    high = f0_of(directory, "tune_hi.dat")
+    low, ipk_low = f0_and_amplitude(directory, "tune_lo.dat")
+    high, ipk_high = f0_and_amplitude(directory, "tune_hi.dat")
     return [
-        ("f0_lo_khz", low / 1e3),
-        ("f0_hi_khz", high / 1e3),
-        ("f0_ratio",  high / low),
+        ("f0_lo_khz",  low / 1e3),
+        ("f0_hi_khz",  high / 1e3),
+        ("f0_ratio",   high / low),
+        ("ipk_lo_na",  ipk_low * 1e9),
+        ("ipk_hi_na",  ipk_high * 1e9),
     ]
 
 

@@ -329,19 +329,24 @@ def test_cli_osc(tmp_path):
 
 
 def test_cli_tune_and_drift(tmp_path, capsys):
-    for name, f0 in [("tune_lo.dat", 150e3), ("tune_hi.dat", 250e3),
-                     ("drift_cold.dat", 197e3), ("drift_room.dat", 200e3),
-                     ("drift_hot.dat", 201e3)]:
+    for name, f0, peak in [("tune_lo.dat", 150e3, 350e-9),
+                           ("tune_hi.dat", 250e3, 450e-9),
+                           ("drift_cold.dat", 197e3, 400e-9),
+                           ("drift_room.dat", 200e3, 400e-9),
+                           ("drift_hot.dat", 201e3, 400e-9)]:
         t = time_grid(f0, 30)
         write_dat(tmp_path / name, t,
-                  {"iout_i": 400e-9 * np.sin(2 * np.pi * f0 * t)})
+                  {"iout_i": peak * np.sin(2 * np.pi * f0 * t)})
 
     assert main(["tune", "--dir", str(tmp_path)]) == 0
     figures = parse_figures(capsys.readouterr().out)
-    assert list(figures) == ["f0_lo_khz", "f0_hi_khz", "f0_ratio"]
+    assert list(figures) == ["f0_lo_khz", "f0_hi_khz", "f0_ratio",
+                             "ipk_lo_na", "ipk_hi_na"]
     assert figures["f0_lo_khz"] == pytest.approx(150.0, rel=1e-5)
     assert figures["f0_hi_khz"] == pytest.approx(250.0, rel=1e-5)
     assert figures["f0_ratio"] == pytest.approx(5 / 3, rel=1e-5)
+    assert figures["ipk_lo_na"] == pytest.approx(350.0, rel=2e-3)
+    assert figures["ipk_hi_na"] == pytest.approx(450.0, rel=2e-3)
 
     assert main(["drift", "--dir", str(tmp_path)]) == 0
     figures = parse_figures(capsys.readouterr().out)

@@ -237,14 +237,54 @@ startup holds C_int on its start-level diode, which takes their 1 nA.
 With the start level at 13.5u/8u (entry 22) one of 30 samples died (osc at
 tt, extracted core, sample 13): its start trim exceeded the settled one by
 more than the proportional path can return, so the amplitude decayed under
-the arm level while the clamp held C_int. At code 0 at ss_cold the amplitude
-stayed at 52 nA for the same reason (tune at ss_cold, schematic), since the
-start level scales with the bias and the proportional gain does not. A
-reader of the revision found the code-0 case by hand before the run showed
-it (design review, sixth table). The start level went back to 8u/8u, 0.57 to
-0.77 of the settled trim, so the clamp can only hold a growing oscillation,
-the standing 2 nA into PF was removed (it grew with the code while the arm
-reference did not) and the arm level went to 0.25 of the target. The 30
-samples then hold every locked row (osc at tt, extracted core), but the
-start-up peak is 2.07 to 2.23 at tt and stays an open item, and code 0 at
-ss_cold still settles at 167 nA (tune at ss_cold, schematic).
+the arm level while the clamp held C_int. At code 0 at ss_cold IO_I settled
+at 52 nA, and still at 167 nA with the start level back at 8u/8u (tune at
+ss_cold, schematic). A reading of the revision gave the cause (design
+review, sixth table, R6). The offset that lets the trim run under the
+feed-forward scales with the bias, while the settled proportional current
+follows IREF, so at code 0 the settled trim fell under zero and C_int sat at
+the end of its range. A PMOS copy of IREF (MOQ, 28u/4u after entry 27) now
+feeds the tail and cancels most of the proportional current, so the trim
+scales with the code. The standing 2 nA into PF was removed (it grew with
+the code while the arm reference did not), and the arm level went to 0.25 of
+the target. Code 0 at ss_cold then reaches 340 to 376 nA in the 1.2 ms of
+the tune deck (tune at ss_cold, extracted core). The start level is the
+subject of entry 29.
+
+## 27. Overshoot of the amplitude loop with the full IREF copy
+With MOQ at 40u/4u, a full copy of IREF, the 10% step of IREF overshot by
+26.5% (agc at tt, schematic). MOQ passes the step straight into the tail,
+ahead of the rectified signal, so the proportional path saw it twice and
+rang. At 28u/4u (0.7 IREF) the overshoot is 1.7% and at 20u/4u 0.02% (agc
+at tt, schematic). 28u was kept, since it cancels the most proportional
+current that the loop bears.
+
+## 28. Timestep too small at the start of the tune deck
+At ff_hot on the extracted core the code-0 run of the tune deck stopped 1 ns
+into the run on node vdd (whole sign-off, and tune at ff_hot). The first
+step of ngspice follows the print step, and at 100 ns it was too long for
+the edge of the supply ramp. The code-0 run now uses the 50 ns of the osc
+deck, which passed at every corner.
+
+## 29. Start level at the trim limit, and a wandering loop at code 15
+A start level of 2.5 times BIASOK into a start-level diode of 1.2u/4u put the
+start trim at the 4 Ib limit. At code 4 the start-up peak was then 1.00 at
+every corner (osc, schematic), but 13 of 30 samples never oscillated (osc at
+tt, extracted core), and at code 15 at ff_hot the oscillation died after its
+start-up burst (tune at ff_hot, extracted core): the start trim lay above the
+small-signal critical tail, so once the amplitude fell under the arm level
+the clamp held C_int where nothing could grow. With the start level back
+under the limit, code 15 showed a second fault. Its start-up burst reached
+1.3 to 2 uA, and the amplitude then wandered between 320 and 715 nA at tt
+and swung between 70 nA and 2.8 uA at ff_hot (probes of the tune deck at code
+15, extracted core). MT runs near weak inversion, so the integral gain grows
+with the settled trim, five times from code 4 to code 15, while the
+proportional gain does not. A three times larger C_int still wandered; a
+doubled proportional gain (MP3 40u/16u) settled it. The start level is now
+2.5 times BIASOK into a start-level diode equal to MT, 250 nA of trim at code
+4. Code 15 at ff_hot then settles at 450 nA, the step of IREF overshoots by
+0.02% (agc at tt, extracted core), and the start-up peak is 1.50 to 2.40 at
+code 4 (osc at tt, ss_cold and ff_hot, extracted core). The start-up peak is
+left open after three attempts (entries 22, 26 and this one): a start trim
+that avoids the peak at code 4 lies too close to the critical tail at code
+15 and in the slow mismatch samples.
