@@ -28,34 +28,27 @@ and restarts it if a node runs to a rail. The bias of both cells is
 ## 2 Results
 
 The table below gives the worst figure over the corners tt, ss_cold (ss,
-3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C) at code 4. Every figure is from the
-schematic (xschem netlists of the leaf cells with estimated wire loads), taken
-from the whole sign-off run `signoff run signoff/thaquadexciter.toml`
-(build/signoff/thaquadexciter/spec/table.md). Nothing is drawn or extracted yet.
+3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C) at code 4, from the whole sign-off
+run of CI (`signoff run signoff/thaquadexciter.toml`, its
+build/signoff/thaquadexciter/spec/table.md). The drawn core (both EX-CCCII
+cells and the C1/C2 array) runs extracted in the osc, tune, agc, drift,
+recovery and headroom benches, with every other block from its schematic;
+the Source column says which. The mismatch rows give the worst of 30
+fixed-seed samples at tt and the sample that gave it.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| f0 | 150 to 260 kHz | 171.2 kHz (220.8 at ff_hot) | ss_cold | met |
-| f0 ratio, code 15 over code 0 | at least 3.5 | 3.84 | ff_hot | met |
-| quadrature error | within 2 deg | +0.83 deg | ff_hot | met |
-| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 439.1 nA | ff_hot, 3.0 V | met |
-| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 440.8 nA | ss_cold, 3.6 V | met |
-| THD of IO_I | at most 2% | 0.88% | ff_hot | met |
-| settling after the ramp | at most 150 cycles | 93.8 cycles | ff_hot | met |
-| supply current, tt | at most 12 uA | 7.61 uA | tt | met |
-| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.12% | tt | met |
-| Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0364 | tt | met |
-| C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00017 | tt | met |
-| rectifier offset, 30 samples | within 8% | -2.69% | tt | met |
-| model f0 | within 3% | not measured | | open, no model yet |
-| THD at tt (stretch) | at most 0.5% | 0.80% | tt | missed, printed only |
-| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.37% | tt | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+@ROWS@
 
 Rows of the project's own, one for each finding of the design review, are
-listed in doc/design_review.rst. One of them is open: the start-up peak
-(1.75 times the settled amplitude at ss_cold against 1.5). signoff/pending lists every open row and every part not built yet,
-and CI prints it. The whole run therefore ends SIGNOFF OPEN (every
-failing item is on that list), which is not a sign-off.
+listed in doc/design_review.rst, and doc/crossings.md gives the five
+crossings of the ranges (`make crossings`). The start-up peak is open (@PEAK@
+times the settled amplitude against 1.5), and the output DC, a stretch row,
+is missed. signoff/pending lists every open row and every part not built
+yet, and CI prints it. The whole run therefore ends SIGNOFF OPEN (every
+failing item is on that list), which is not a sign-off. The core's own
+configuration (signoff/core.toml: DRC, LVS and the path phase of the core)
+ends SIGNOFF PASS. On 8 cores the whole CI took @WALL@.
 
 ## 3 Ports
 
@@ -84,7 +77,7 @@ hand-written SPICE.
 | exccii_b | translinear core, X1 with Z1N (k2 = 2.2), X2 to IO_I (kI = 5) and the rectifier (kR = 1.94) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
 | rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
-| amp_integrator | PI loop: 1/100 integral path (unit devices in series) clamped until the amplitude passes 0.25 of the target, proportional path with ripple filter precharged during the hold, fast attack, PTAT feed-forward and offset, limit of 4 Ib on the trim and fast attack, watchdog on the filter node |
+| amp_integrator | PI loop: 1/100 integral path (unit devices in series) clamped until the amplitude passes 0.25 of the target, proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack, PTAT feed-forward and offset, limit of 4 Ib on the trim and fast attack, watchdog on the filter node |
 | bias_mirror | code switching and one copy of Ib for each branch |
 | startup | hold of A, B and C_int, release timer, seed, watchdog restart, clamp of C_int to its start level until armed |
 
@@ -121,5 +114,7 @@ serve it to python3.
 | benches/ | ngspice testbenches |
 | measure/ | measurement package (numpy, scipy) run after the benches |
 | tests/ | pytest tests of the measurements, inputs under tests/cases |
-| signoff/ | sign-off configuration, locked limits and open items |
-| doc/ | design review table, design failures, osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off, schematic) |
+| layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
+| signoff/ | sign-off configurations, locked limits and open items |
+| crossings/ | configuration of the crossings, outside CI |
+| doc/ | design review, design failures, crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off) |
