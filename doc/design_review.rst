@@ -345,7 +345,7 @@ follow.
      - low
      - not fixed; the restart after the VMID step settles within the
        recovery window at tt
-     - recovery at tt (0.74%); open item restart_hold
+     - recovery at every corner (2.0% at tt, 6.6% at ff_hot, extracted core); open item restart_hold
 
 7 Review of revision 6 (IREF copy in the tail)
 ==============================================

@@ -38,17 +38,41 @@ fixed-seed samples at tt and the sample that gave it.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-@ROWS@
+| f0 | 150 to 260 kHz | 169.2 kHz (215.5 at ff_hot) | ss_cold | extracted core | met |
+| f0 ratio, code 15 over code 0 | at least 3.5 | 3.74 | ss_cold | extracted core | met |
+| quadrature error | within 2 deg | -0.35 deg | ff_hot | extracted core | met |
+| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 412.3 nA | ff_hot, 3.0 V | extracted core | met |
+| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 383.4 nA | ss_cold, 3.0 V | extracted core | met |
+| THD of IO_I | at most 2% | 1.04% | ff_hot | extracted core | met |
+| settling after the ramp | at most 150 cycles | 80.9 cycles | ff_hot | extracted core | met |
+| supply current, tt | at most 12 uA | 8.60 uA | tt | extracted core | met |
+| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.08% | ss_cold | extracted core | met |
+| f0, 30 samples | 150 to 260 kHz | 181.7 kHz | tt, sample 13 | extracted core | met |
+| quadrature error, 30 samples | within 2 deg | -1.55 deg | tt, sample 27 | extracted core | met |
+| IO_I peak, 30 samples | 320 to 480 nA | 420.9 nA | tt, sample 17 | extracted core | met |
+| IO_Q peak, 30 samples | 320 to 480 nA | 363.8 nA | tt, sample 30 | extracted core | met |
+| THD of IO_I, 30 samples | at most 2% | 1.20% | tt, sample 17 | extracted core | met |
+| settling, 30 samples | at most 150 cycles | 89.6 cycles | tt, sample 24 | extracted core | met |
+| Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0364 | tt | schematic | met |
+| C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00015 | tt | schematic | met |
+| rectifier offset, 30 samples | within 8% | 6.34% | tt, sample 21 | schematic | met |
+| model f0 | within 3% | not measured |  |  | open, no model yet |
+| THD at tt (stretch) | at most 0.5% | 1.02% | tt | extracted core | missed, printed only |
+| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.31% | tt | extracted core | met |
+| start-up peak (project) | at most 1.5 | 2.40 | ff_hot, 3.6 V | extracted core | open |
+| IO_I peak at code 0 and 15 (project) | 320 to 480 nA | 340.0 and 449.8 nA | ss_cold, ff_hot | extracted core | met |
+| output DC of IO_I, 30 samples (stretch) | within 40 nA | +292.5 nA | tt, sample 17 | extracted core | missed, printed only |
+| output DC of IO_Q, 30 samples (stretch) | within 40 nA | -232.3 nA | tt, sample 1 | extracted core | missed, printed only |
 
 Rows of the project's own, one for each finding of the design review, are
 listed in doc/design_review.rst, and doc/crossings.md gives the five
-crossings of the ranges (`make crossings`). The start-up peak is open (@PEAK@
+crossings of the ranges (`make crossings`). The start-up peak is open (1.50 to 2.40
 times the settled amplitude against 1.5), and the output DC, a stretch row,
 is missed. signoff/pending lists every open row and every part not built
 yet, and CI prints it. The whole run therefore ends SIGNOFF OPEN (every
 failing item is on that list), which is not a sign-off. The core's own
 configuration (signoff/core.toml: DRC, LVS and the path phase of the core)
-ends SIGNOFF PASS. On 8 cores the whole CI took @WALL@.
+ends SIGNOFF PASS. On 8 cores the whole CI took 936 s, 921 s of it in the two sign-off runs.
 
 ## 3 Ports
 
@@ -92,6 +116,11 @@ schematic (prints f0, phase error, amplitude, THD and output DC):
 
     python3 -m pip install -r requirements.txt && make sim CORNER=ss_cold
 
+The run takes about four minutes on one core and prints each row with its
+verdict. Its exit status is that of `signoff sim`, which is 1 while a row is
+missed, so at present make reports an error after the figures because the
+start-up peak is open.
+
 Run the measurement and layout-rule tests:
 
     make test
@@ -117,4 +146,4 @@ serve it to python3.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | design review, design failures, crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off) |
+| doc/ | design review, design failures, crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off, extracted core) |
