@@ -66,15 +66,18 @@ def osc(directory, t_start=10e-6, vmid=1.65):
 # tuning range and temperature drift
 # ---------------------------------------------------------------------------
 
-def f0_of(directory, name):
+def windowed_iout(directory, name):
     waves = load(directory, name, ["iout_i"])
-    return window(waves["time"], waves["iout_i"], CURRENT_FLOOR).f0
+    t, i = waves["time"], waves["iout_i"]
+    return t, i, window(t, i, CURRENT_FLOOR)
+
+
+def f0_of(directory, name):
+    return windowed_iout(directory, name)[2].f0
 
 
 def f0_and_amplitude(directory, name):
-    waves = load(directory, name, ["iout_i"])
-    t, i = waves["time"], waves["iout_i"]
-    win = window(t, i, CURRENT_FLOOR)
+    t, i, win = windowed_iout(directory, name)
     return win.f0, amplitude(t, i, win)
 
 
