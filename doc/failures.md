@@ -273,7 +273,10 @@ every corner (osc, schematic), but 13 of 30 samples never oscillated (osc at
 tt, extracted core), and at code 15 at ff_hot the oscillation died after its
 start-up burst (tune at ff_hot, extracted core): the start trim lay above the
 small-signal critical tail, so once the amplitude fell under the arm level
-the clamp held C_int where nothing could grow. With the start level back
+the clamp held C_int where nothing could grow. The recovery case failed for
+the same reason (recovery at tt, extracted core): after IREF at a tenth the
+amplitude fell under the arm level, and 600 us later it had grown back only
+to 52 nA. With the start level back
 under the limit, code 15 showed a second fault. Its start-up burst reached
 1.3 to 2 uA, and the amplitude then wandered between 320 and 715 nA at tt
 and swung between 70 nA and 2.8 uA at ff_hot (probes of the tune deck at code
