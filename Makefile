@@ -51,10 +51,31 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# Not built yet
+# Model
 # ---------------------------------------------------------------------------
-sweep-tune datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# The model bench fits the Verilog-A model at every corner, runs it at all
+# 16 codes and the extracted core at codes 0, 4 and 15.
+MODEL_RUNS := build/signoff/thaquadexciter.sim.model/spec/model
+
+sweep-tune: netlist layout build/netlist/core.spice
+	signoff sim $(CONFIG) model --samples 0
+	$(PYTHON) -m model table $(MODEL_RUNS) doc/sweep_tune
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+# The datasheet is written from the last whole sign-off run, which is made
+# first where build/signoff holds none. LABEL names the run.
+RUN_REPORTS := build/signoff/core/report.json build/signoff/thaquadexciter/report.json
+COMMIT      := $(shell git rev-parse --short HEAD 2>/dev/null)
+DIRTY       := $(shell git status --porcelain --untracked-files=no 2>/dev/null)
+LABEL       ?= $(if $(COMMIT),sign-off run of $(COMMIT)$(if $(DIRTY), with local changes))
+
+$(RUN_REPORTS):
+	$(MAKE) signoff
+
+datasheet: $(RUN_REPORTS)
+	$(PYTHON) doc/datasheet.py build/signoff --label "$(LABEL)"
 
 clean:
 	rm -rf build

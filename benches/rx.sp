@@ -27,7 +27,8 @@ dc VX1 -2m 2m 1m
 let rx_kohm = 4m/abs(i(vx1)[4] - i(vx1)[0])/1k
 let ib_na = i(vib)[2]*1e9
 let rx_ib_ut = rx_kohm*1k*i(vib)[2]/v(ut)[2]
-print rx_kohm ib_na rx_ib_ut
+let z1n_gain = (i(vz1)[4] - i(vz1)[0])/(i(vx1)[4] - i(vx1)[0])
+print rx_kohm ib_na rx_ib_ut z1n_gain
 .endc
 
 .end

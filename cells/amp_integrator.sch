@@ -6,311 +6,473 @@ S {}
 E {}
 T {==================================================
 amp_integrator.sch   PI amplitude loop driving the loss tail
-==================================================} -500 -420 0 0 0.4 0.4 {}
+==================================================} -200 -600 0 0 0.4 0.4 {}
+N -200 0 0 0 {}
+N 0 0 260 0 {}
+N 260 0 520 0 {}
+N 520 0 780 0 {}
+N 780 0 2080 0 {}
+N 2080 0 2340 0 {}
+N 2340 0 2600 0 {}
+N -200 620 0 620 {}
+N 0 620 260 620 {}
+N 260 620 520 620 {}
+N 520 620 780 620 {}
+N 780 620 1040 620 {}
+N 1040 620 1300 620 {}
+N 1300 620 1560 620 {}
+N 1560 620 2080 620 {}
+N 2080 620 2340 620 {}
+N 2340 620 2600 620 {}
+N 0 50 0 0 {}
+N 0 80 -60 80 {}
+N 0 110 0 150 {}
+N -200 150 0 150 {}
+N 0 150 80 150 {}
+N 80 150 80 80 {}
+N 40 80 80 80 {}
+N 80 150 220 150 {}
+N 220 150 740 150 {}
+N 220 150 220 80 {}
+N 740 150 740 80 {}
+N 0 550 0 620 {}
+N 0 520 -60 520 {}
+N -200 450 0 450 {}
+N 0 450 0 490 {}
+N 0 450 80 450 {}
+N 80 450 80 520 {}
+N 40 520 80 520 {}
+N 80 450 480 450 {}
+N 480 450 740 450 {}
+N 480 450 480 520 {}
+N 740 450 740 520 {}
+N 260 50 260 0 {}
+N 260 80 320 80 {}
+N 260 110 260 300 {}
+N 260 300 260 490 {}
+N 260 300 340 300 {}
+N 340 300 340 520 {}
+N 300 520 340 520 {}
+N 260 520 200 520 {}
+N 260 550 260 620 {}
+N 520 50 520 0 {}
+N 520 80 460 80 {}
+N 520 110 520 300 {}
+N 520 300 520 490 {}
+N 520 300 600 300 {}
+N 600 300 600 80 {}
+N 560 80 600 80 {}
+N 520 520 580 520 {}
+N 520 550 520 620 {}
+N 780 50 780 0 {}
+N 780 80 840 80 {}
+N 780 520 840 520 {}
+N 780 550 780 620 {}
+N 780 110 780 300 {}
+N 780 300 780 490 {}
+N 780 300 1040 300 {}
+N 1040 300 1040 440 {}
+N 1040 440 1040 490 {}
+N 1040 440 1120 440 {}
+N 1120 440 1120 520 {}
+N 1080 520 1120 520 {}
+N 1120 520 1260 520 {}
+N 1040 520 980 520 {}
+N 1040 550 1040 620 {}
+N 1300 520 1360 520 {}
+N 1300 550 1300 620 {}
+N 1300 490 1300 400 {}
+N 1300 400 1560 400 {}
+N 1560 400 1820 400 {}
+N 1460 520 1520 520 {}
+N 1560 490 1560 400 {}
+N 1560 520 1620 520 {}
+N 1560 550 1560 620 {}
+N 1720 320 1780 320 {}
+N 1820 320 1880 320 {}
+N 1820 350 1820 400 {}
+N 1820 290 1820 200 {}
+N 1820 200 2080 200 {}
+N 2080 200 2600 200 {}
+N 2600 200 2720 200 {}
+N 1980 80 2040 80 {}
+N 2080 50 2080 0 {}
+N 2080 80 2140 80 {}
+N 2080 110 2080 200 {}
+N 1980 520 2040 520 {}
+N 2080 490 2080 200 {}
+N 2080 520 2140 520 {}
+N 2080 550 2080 620 {}
+N 2340 50 2340 0 {}
+N 2340 80 2280 80 {}
+N 2200 160 2340 160 {}
+N 2340 110 2340 160 {}
+N 2340 160 2420 160 {}
+N 2420 160 2420 80 {}
+N 2380 80 2420 80 {}
+N 2420 80 2560 80 {}
+N 2600 50 2600 0 {}
+N 2600 80 2660 80 {}
+N 2600 110 2600 200 {}
+N 2340 520 2280 520 {}
+N 2340 550 2340 620 {}
+N 2200 440 2340 440 {}
+N 2340 440 2340 490 {}
+N 2340 440 2420 440 {}
+N 2420 440 2420 520 {}
+N 2380 520 2420 520 {}
+N 2420 520 2560 520 {}
+N 2600 490 2600 200 {}
+N 2600 520 2660 520 {}
+N 2600 550 2600 620 {}
+N 600 800 720 800 {}
+N 720 800 1000 800 {}
+N -200 1420 -100 1420 {}
+N -100 1420 460 1420 {}
+N 460 1420 720 1420 {}
+N 720 1420 1000 1420 {}
+N -200 1200 -100 1200 {}
+N -100 1200 -100 1270 {}
+N -100 1200 200 1200 {}
+N 200 1200 200 1290 {}
+N 200 1200 420 1200 {}
+N 420 1200 420 1320 {}
+N 420 1200 680 1200 {}
+N 680 1200 680 1320 {}
+N -100 1330 -100 1420 {}
+N 100 1320 160 1320 {}
+N 200 1320 260 1320 {}
+N 200 1350 200 1380 {}
+N 200 1380 260 1380 {}
+N 460 1320 520 1320 {}
+N 460 1350 460 1420 {}
+N 460 1290 460 1250 {}
+N 460 1250 540 1250 {}
+N 720 1320 780 1320 {}
+N 720 1350 720 1420 {}
+N 620 880 680 880 {}
+N 720 850 720 800 {}
+N 720 880 780 880 {}
+N 720 910 720 1060 {}
+N 720 1060 720 1290 {}
+N 720 1060 800 1060 {}
+N 800 1060 940 1060 {}
+N 800 1060 800 1160 {}
+N 940 880 960 880 {}
+N 940 880 940 1060 {}
+N 940 1060 940 1320 {}
+N 940 1320 960 1320 {}
+N 1000 850 1000 800 {}
+N 1000 880 1060 880 {}
+N 1000 910 1000 1100 {}
+N 1000 1100 1000 1290 {}
+N 1000 1320 1060 1320 {}
+N 1000 1350 1000 1420 {}
+N 100 1620 200 1620 {}
+N 200 1670 200 1620 {}
+N 60 1700 120 1700 {}
+N 160 1700 120 1700 {}
+N 160 1800 120 1800 {}
+N 160 1900 120 1900 {}
+N 160 2000 120 2000 {}
+N 160 2100 120 2100 {}
+N 160 2200 120 2200 {}
+N 160 2300 120 2300 {}
+N 160 2400 120 2400 {}
+N 160 2500 120 2500 {}
+N 160 2600 120 2600 {}
+N 120 1700 120 1800 {}
+N 120 1800 120 1900 {}
+N 120 1900 120 2000 {}
+N 120 2000 120 2100 {}
+N 120 2100 120 2200 {}
+N 120 2200 120 2300 {}
+N 120 2300 120 2400 {}
+N 120 2400 120 2500 {}
+N 120 2500 120 2600 {}
+N 200 1730 200 1750 {}
+N 200 1750 200 1770 {}
+N 200 1830 200 1850 {}
+N 200 1850 200 1870 {}
+N 200 1930 200 1950 {}
+N 200 1950 200 1970 {}
+N 200 2030 200 2050 {}
+N 200 2050 200 2070 {}
+N 200 2130 200 2150 {}
+N 200 2150 200 2170 {}
+N 200 2230 200 2250 {}
+N 200 2250 200 2270 {}
+N 200 2330 200 2350 {}
+N 200 2350 200 2370 {}
+N 200 2430 200 2450 {}
+N 200 2450 200 2470 {}
+N 200 2530 200 2550 {}
+N 200 2550 200 2570 {}
+N 200 1700 260 1700 {}
+N 200 1800 260 1800 {}
+N 200 1900 260 1900 {}
+N 200 2000 260 2000 {}
+N 200 2100 260 2100 {}
+N 200 2200 260 2200 {}
+N 200 2300 260 2300 {}
+N 200 2400 260 2400 {}
+N 200 2500 260 2500 {}
+N 200 2600 260 2600 {}
+N 200 2630 200 2680 {}
+N 200 2680 200 2710 {}
+N 200 2680 400 2680 {}
+N 60 2740 120 2740 {}
+N 160 2740 120 2740 {}
+N 160 2840 120 2840 {}
+N 160 2940 120 2940 {}
+N 160 3040 120 3040 {}
+N 160 3140 120 3140 {}
+N 160 3240 120 3240 {}
+N 160 3340 120 3340 {}
+N 160 3440 120 3440 {}
+N 160 3540 120 3540 {}
+N 160 3640 120 3640 {}
+N 120 2740 120 2840 {}
+N 120 2840 120 2940 {}
+N 120 2940 120 3040 {}
+N 120 3040 120 3140 {}
+N 120 3140 120 3240 {}
+N 120 3240 120 3340 {}
+N 120 3340 120 3440 {}
+N 120 3440 120 3540 {}
+N 120 3540 120 3640 {}
+N 200 2770 200 2790 {}
+N 200 2790 200 2810 {}
+N 200 2870 200 2890 {}
+N 200 2890 200 2910 {}
+N 200 2970 200 2990 {}
+N 200 2990 200 3010 {}
+N 200 3070 200 3090 {}
+N 200 3090 200 3110 {}
+N 200 3170 200 3190 {}
+N 200 3190 200 3210 {}
+N 200 3270 200 3290 {}
+N 200 3290 200 3310 {}
+N 200 3370 200 3390 {}
+N 200 3390 200 3410 {}
+N 200 3470 200 3490 {}
+N 200 3490 200 3510 {}
+N 200 3570 200 3590 {}
+N 200 3590 200 3610 {}
+N 200 2740 260 2740 {}
+N 200 2840 260 2840 {}
+N 200 2940 260 2940 {}
+N 200 3040 260 3040 {}
+N 200 3140 260 3140 {}
+N 200 3240 260 3240 {}
+N 200 3340 260 3340 {}
+N 200 3440 260 3440 {}
+N 200 3540 260 3540 {}
+N 200 3640 260 3640 {}
+N 200 3670 200 3720 {}
+N 100 3720 200 3720 {}
 
-T {Ports} -500 -130 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -460 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -460 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -460 80 0 0 {name=p3 lab=IB}
-C {devices/ipin.sym} -460 120 0 0 {name=p4 lab=IFF}
-C {devices/ipin.sym} -460 160 0 0 {name=p5 lab=IRECT}
-C {devices/ipin.sym} -460 200 0 0 {name=p6 lab=IREF}
-C {devices/opin.sym} -460 240 0 0 {name=p7 lab=TAIL}
-C {devices/iopin.sym} -460 280 0 0 {name=p8 lab=CINT}
-C {devices/opin.sym} -460 320 0 0 {name=p9 lab=ARM}
-C {devices/ipin.sym} -460 360 0 0 {name=p10 lab=HOLD}
-C {devices/iopin.sym} -460 400 0 0 {name=p11 lab=WDOG}
+C {devices/iopin.sym} -200 0 2 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 620 2 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 2200 160 0 0 {name=p3 lab=IB}
+C {devices/ipin.sym} 2200 440 0 0 {name=p4 lab=IFF}
+C {devices/ipin.sym} -200 150 0 0 {name=p5 lab=IRECT}
+C {devices/ipin.sym} -200 450 0 0 {name=p6 lab=IREF}
+C {devices/opin.sym} 2720 200 0 0 {name=p7 lab=TAIL}
+C {devices/iopin.sym} 400 2680 0 0 {name=p8 lab=CINT}
+C {devices/opin.sym} 800 1160 0 0 {name=p9 lab=ARM}
+C {devices/ipin.sym} 100 1320 0 0 {name=p10 lab=HOLD}
+C {devices/iopin.sym} 540 1250 0 0 {name=p11 lab=WDOG}
 
-T {Rectified current in} 0 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MR w=50u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 2 0 {name=l1 lab=IRECT}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IRECT}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
-T {diode for the rectifier output, ten 5u/5u units} 170 -20 0 0 0.2 0.2 {}
+T {Rectified current in} -200 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 80 0 1 {name=MR w=50u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 80 0 0 {name=l4 lab=VDD}
+T {diode for the rectifier output, ten 5u/5u units} -40 -30 0 0 0.2 0.2 {}
 
-T {IREF input and its PMOS copy} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MI w=50u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 2 0 {name=l5 lab=IREF}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l6 lab=IREF}
-C {devices/lab_pin.sym} 20 330 2 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 300 2 0 {name=l8 lab=VSS}
-T {input diode, ten 5u/10u units} 170 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MI2 w=50u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 2 0 {name=l9 lab=PREF}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l10 lab=IREF}
-C {devices/lab_pin.sym} 720 330 2 0 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 720 300 2 0 {name=l12 lab=VSS}
-T {1:1} 870 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MPF w=40u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 330 2 0 {name=l13 lab=PREF}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l14 lab=PREF}
-C {devices/lab_pin.sym} 1420 270 2 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 1420 300 2 0 {name=l16 lab=VDD}
-T {PMOS reference for the arm threshold} 1570 280 0 0 0.2 0.2 {}
+T {IREF input and its PMOS copy} -200 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 520 0 1 {name=MI w=50u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 520 0 0 {name=l8 lab=VSS}
+T {input diode, ten 5u/10u units} -40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=MI2 w=50u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 520 2 0 {name=l12 lab=VSS}
+T {1:1} 500 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 80 0 1 {name=MPF w=40u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 460 80 0 0 {name=l16 lab=VDD}
+C {devices/lab_wire.sym} 600 300 0 0 {name=l13 lab=PREF}
+T {PMOS reference for the arm threshold} 500 -30 0 0 0.2 0.2 {}
 
+T {Trim} 1500 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 520 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 520 0 0 {name=l34 lab=CINT}
+C {devices/lab_pin.sym} 1620 520 2 0 {name=l36 lab=VSS}
+T {weak inversion, about 3 uS at 100 nA} 1540 670 0 0 0.2 0.2 {}
 
+T {Proportional path with ripple filter} 200 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 80 0 0 {name=MP1 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 80 2 0 {name=l40 lab=VDD}
+T {Irect/10, one unit of MR} 240 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 520 0 1 {name=MP2 w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 520 0 0 {name=l44 lab=VSS}
+C {devices/lab_wire.sym} 340 300 0 0 {name=l41 lab=PF}
+T {10 nA diode, 0.3 uS} 240 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 1300 0 0 {name=CP model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 1200 0 0 {name=l45 lab=PF}
+C {devices/lab_pin.sym} -200 1420 0 0 {name=l46 lab=VSS}
+T {0.94 pF, pole near 50 kHz} -20 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 520 0 0 {name=MP3 w=40u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 520 0 0 {name=l48 lab=PF}
+C {devices/lab_pin.sym} 2140 520 2 0 {name=l50 lab=VSS}
+T {Kp = 2, crossover near f0/17; at Kp = 1 the loop wandered at code 15, where MT gives five times the integral gain of code 4} 2040 710 0 0 0.2 0.2 {}
 
-T {Trim} 0 770 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 2 0 {name=l33 lab=TAILS}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l34 lab=CINT}
-C {devices/lab_pin.sym} 20 930 2 0 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 20 900 2 0 {name=l36 lab=VSS}
-T {weak inversion, about 3 uS at 100 nA} 170 880 0 0 0.2 0.2 {}
+T {Fast attack above 2 x IREF, 1.27 x the settled peak} 700 -250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 80 0 0 {name=MF1 w=25u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 840 80 2 0 {name=l54 lab=VDD}
+T {Irect/2} 760 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 520 0 0 {name=MF2 w=50u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 840 520 2 0 {name=l58 lab=VSS}
+T {IREF, so the threshold is 2 x IREF} 760 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 520 0 1 {name=MF3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 520 0 0 {name=l62 lab=VSS}
+C {devices/lab_wire.sym} 1120 440 0 0 {name=l59 lab=FA}
+T {conducts only above threshold, short L for a fast node} 1020 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=MF4 w=10u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 520 2 0 {name=l66 lab=VSS}
+C {devices/lab_wire.sym} 1300 400 0 0 {name=l63 lab=TAILS}
+T {gain 20 on the excess over 2 x IREF} 1280 650 0 0 0.2 0.2 {}
 
-T {Proportional path with ripple filter} 0 1070 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP1 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 2 0 {name=l37 lab=PF}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l38 lab=IRECT}
-C {devices/lab_pin.sym} 20 1170 2 0 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 20 1200 2 0 {name=l40 lab=VDD}
-T {Irect/10, one unit of MR} 170 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1200 0 0 {name=MP2 w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1170 2 0 {name=l41 lab=PF}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l42 lab=PF}
-C {devices/lab_pin.sym} 720 1230 2 0 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 720 1200 2 0 {name=l44 lab=VSS}
-T {10 nA diode, 0.3 uS} 870 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CP model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1170 2 0 {name=l45 lab=PF}
-C {devices/lab_pin.sym} 1400 1230 2 0 {name=l46 lab=VSS}
-T {0.94 pF, pole near 50 kHz} 1570 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MP3 w=40u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1170 2 0 {name=l47 lab=TAIL}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l48 lab=PF}
-C {devices/lab_pin.sym} 2120 1230 2 0 {name=l49 lab=VSS}
-C {devices/lab_pin.sym} 2120 1200 2 0 {name=l50 lab=VSS}
-T {Kp = 2, crossover near f0/17; at Kp = 1 the loop wandered at code 15, where MT gives five times the integral gain of code 4} 2270 1180 0 0 0.2 0.2 {}
+T {Offset source for a two-sided trim} 2300 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 80 0 1 {name=MO1 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 80 0 0 {name=l70 lab=VDD}
+T {60 nA PTAT in} 2300 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 80 0 0 {name=MO2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2660 80 2 0 {name=l74 lab=VDD}
+T {0.3 Ib offset, lets the trim run under the feed-forward} 2560 -50 0 0 0.2 0.2 {}
 
-T {Fast attack above 2 x IREF, 1.27 x the settled peak} 0 1370 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MF1 w=25u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 2 0 {name=l51 lab=FA}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l52 lab=IRECT}
-C {devices/lab_pin.sym} 20 1470 2 0 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 20 1500 2 0 {name=l54 lab=VDD}
-T {Irect/2} 170 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MF2 w=50u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1470 2 0 {name=l55 lab=FA}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l56 lab=IREF}
-C {devices/lab_pin.sym} 720 1530 2 0 {name=l57 lab=VSS}
-C {devices/lab_pin.sym} 720 1500 2 0 {name=l58 lab=VSS}
-T {IREF, so the threshold is 2 x IREF} 870 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1500 0 0 {name=MF3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1470 2 0 {name=l59 lab=FA}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l60 lab=FA}
-C {devices/lab_pin.sym} 1420 1530 2 0 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 1420 1500 2 0 {name=l62 lab=VSS}
-T {conducts only above threshold, short L for a fast node} 1570 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MF4 w=10u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1470 2 0 {name=l63 lab=TAILS}
-C {devices/lab_pin.sym} 2080 1500 0 0 {name=l64 lab=FA}
-C {devices/lab_pin.sym} 2120 1530 2 0 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 2120 1500 2 0 {name=l66 lab=VSS}
-T {gain 20 on the excess over 2 x IREF} 2270 1480 0 0 0.2 0.2 {}
+T {PTAT feed-forward} 2300 -210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 520 0 1 {name=MFF w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 520 0 0 {name=l78 lab=VSS}
+T {25 nA PTAT in} 2300 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 520 0 0 {name=MFO w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2660 520 2 0 {name=l82 lab=VSS}
+T {1:1} 2560 670 0 0 0.2 0.2 {}
 
-T {Offset source for a two-sided trim} 0 1670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MO1 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 2 0 {name=l67 lab=IB}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l68 lab=IB}
-C {devices/lab_pin.sym} 20 1770 2 0 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 20 1800 2 0 {name=l70 lab=VDD}
-T {60 nA PTAT in} 170 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MO2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1830 2 0 {name=l71 lab=TAIL}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l72 lab=IB}
-C {devices/lab_pin.sym} 720 1770 2 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 720 1800 2 0 {name=l74 lab=VDD}
-T {0.3 Ib offset, lets the trim run under the feed-forward} 870 1780 0 0 0.2 0.2 {}
+T {Integral held until the amplitude reaches 0.6 of its target, so the start-up does not wind it down} -200 700 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l312 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1320 0 0 {name=MA1 w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1320 2 0 {name=l311 lab=VSS}
+T {filtered Irect/10, as MP2} 700 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 880 0 0 {name=MA2 w=1.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 880 0 0 {name=l313 lab=PREF}
+C {devices/lab_pin.sym} 780 880 2 0 {name=l315 lab=VDD}
+T {0.03 IREF, arms at about 0.25 of the target at every code, well under the settled level, so the ripple cannot disarm it} 700 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 880 0 0 {name=MA3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 880 2 0 {name=l319 lab=VDD}
+T {inverter} 1110 885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1320 0 0 {name=MA4 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1320 2 0 {name=l323 lab=VSS}
+C {devices/lab_wire.sym} 1000 1100 0 0 {name=l320 lab=ARMN}
+T {inverter} 1110 1325 0 0 0.2 0.2 {}
 
-T {PTAT feed-forward} 0 1970 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MFF w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2070 2 0 {name=l75 lab=IFF}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l76 lab=IFF}
-C {devices/lab_pin.sym} 20 2130 2 0 {name=l77 lab=VSS}
-C {devices/lab_pin.sym} 20 2100 2 0 {name=l78 lab=VSS}
-T {25 nA PTAT in} 170 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2100 0 0 {name=MFO w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2070 2 0 {name=l79 lab=TAIL}
-C {devices/lab_pin.sym} 680 2100 0 0 {name=l80 lab=IFF}
-C {devices/lab_pin.sym} 720 2130 2 0 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 720 2100 2 0 {name=l82 lab=VSS}
-T {1:1} 870 2080 0 0 0.2 0.2 {}
+T {Limit of 4 Ib on the trim and fast-attack sinks. With the proportional sink beside it, the tail stays under the DC-stability bound of the core up to five times the settled amplitude} 1500 -290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 320 0 0 {name=MLIM w=64u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 320 0 0 {name=l401 lab=IFF}
+C {devices/lab_pin.sym} 1880 320 2 0 {name=l403 lab=VSS}
+T {32 x IFF = 4 Ib on the trim and fast attack} 1780 690 0 0 0.2 0.2 {}
 
-T {Integral held until the amplitude reaches 0.6 of its target, so the start-up does not wind it down} 0 2270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2400 0 0 {name=MA1 w=4u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2370 2 0 {name=l308 lab=ARM}
-C {devices/lab_pin.sym} 1380 2400 0 0 {name=l309 lab=PF}
-C {devices/lab_pin.sym} 1420 2430 2 0 {name=l310 lab=VSS}
-C {devices/lab_pin.sym} 1420 2400 2 0 {name=l311 lab=VSS}
-T {filtered Irect/10, as MP2} 1570 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2400 0 0 {name=MA2 w=1.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2370 2 0 {name=l312 lab=VDD}
-C {devices/lab_pin.sym} 2080 2400 0 0 {name=l313 lab=PREF}
-C {devices/lab_pin.sym} 2120 2430 2 0 {name=l314 lab=ARM}
-C {devices/lab_pin.sym} 2120 2400 2 0 {name=l315 lab=VDD}
-T {0.03 IREF, arms at about 0.25 of the target at every code, well under the settled level, so the ripple cannot disarm it} 2270 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MA3 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2670 2 0 {name=l316 lab=VDD}
-C {devices/lab_pin.sym} -20 2700 0 0 {name=l317 lab=ARM}
-C {devices/lab_pin.sym} 20 2730 2 0 {name=l318 lab=ARMN}
-C {devices/lab_pin.sym} 20 2700 2 0 {name=l319 lab=VDD}
-T {inverter} 170 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2700 0 0 {name=MA4 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2670 2 0 {name=l320 lab=ARMN}
-C {devices/lab_pin.sym} 680 2700 0 0 {name=l321 lab=ARM}
-C {devices/lab_pin.sym} 720 2730 2 0 {name=l322 lab=VSS}
-C {devices/lab_pin.sym} 720 2700 2 0 {name=l323 lab=VSS}
-T {inverter} 870 2680 0 0 0.2 0.2 {}
+T {Integral path, 1/100 copies as ten units in series, so short-channel effects match the diodes} -200 1580 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 100 1620 0 0 {name=l901a lab=VDD}
+C {devices/lab_pin.sym} 60 1700 0 0 {name=l901b lab=IRECT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 1700 0 0 {name=MSR1 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1700 2 0 {name=l901d lab=VDD}
+C {devices/lab_wire.sym} 200 1750 0 0 {name=l901c lab=PS1}
+T {unit of MR} 310 1695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 1800 0 0 {name=MSR2 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1800 2 0 {name=l902d lab=VDD}
+C {devices/lab_wire.sym} 200 1850 0 0 {name=l902c lab=PS2}
+T {unit} 310 1795 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 1900 0 0 {name=MSR3 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1900 2 0 {name=l903d lab=VDD}
+C {devices/lab_wire.sym} 200 1950 0 0 {name=l903c lab=PS3}
+T {unit} 310 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2000 0 0 {name=MSR4 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2000 2 0 {name=l904d lab=VDD}
+C {devices/lab_wire.sym} 200 2050 0 0 {name=l904c lab=PS4}
+T {unit} 310 1995 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2100 0 0 {name=MSR5 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2100 2 0 {name=l905d lab=VDD}
+C {devices/lab_wire.sym} 200 2150 0 0 {name=l905c lab=PS5}
+T {unit} 310 2095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2200 0 0 {name=MSR6 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2200 2 0 {name=l906d lab=VDD}
+C {devices/lab_wire.sym} 200 2250 0 0 {name=l906c lab=PS6}
+T {unit} 310 2195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2300 0 0 {name=MSR7 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2300 2 0 {name=l907d lab=VDD}
+C {devices/lab_wire.sym} 200 2350 0 0 {name=l907c lab=PS7}
+T {unit} 310 2295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2400 0 0 {name=MSR8 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2400 2 0 {name=l908d lab=VDD}
+C {devices/lab_wire.sym} 200 2450 0 0 {name=l908c lab=PS8}
+T {unit} 310 2395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2500 0 0 {name=MSR9 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2500 2 0 {name=l909d lab=VDD}
+C {devices/lab_wire.sym} 200 2550 0 0 {name=l909c lab=PS9}
+T {unit} 310 2495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 2600 0 0 {name=MSR10 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2600 2 0 {name=l910d lab=VDD}
+T {unit} 310 2595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3640 0 0 {name=MNC1 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3640 2 0 {name=l911d lab=VSS}
+C {devices/lab_pin.sym} 100 3720 0 0 {name=l911c lab=VSS}
+T {unit of MI} 310 3635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3540 0 0 {name=MNC2 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3540 2 0 {name=l912d lab=VSS}
+C {devices/lab_wire.sym} 200 3590 0 0 {name=l911a lab=NS1}
+T {unit} 310 3535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3440 0 0 {name=MNC3 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3440 2 0 {name=l913d lab=VSS}
+C {devices/lab_wire.sym} 200 3490 0 0 {name=l912a lab=NS2}
+T {unit} 310 3435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3340 0 0 {name=MNC4 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3340 2 0 {name=l914d lab=VSS}
+C {devices/lab_wire.sym} 200 3390 0 0 {name=l913a lab=NS3}
+T {unit} 310 3335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3240 0 0 {name=MNC5 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3240 2 0 {name=l915d lab=VSS}
+C {devices/lab_wire.sym} 200 3290 0 0 {name=l914a lab=NS4}
+T {unit} 310 3235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3140 0 0 {name=MNC6 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3140 2 0 {name=l916d lab=VSS}
+C {devices/lab_wire.sym} 200 3190 0 0 {name=l915a lab=NS5}
+T {unit} 310 3135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 3040 0 0 {name=MNC7 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 3040 2 0 {name=l917d lab=VSS}
+C {devices/lab_wire.sym} 200 3090 0 0 {name=l916a lab=NS6}
+T {unit} 310 3035 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 2940 0 0 {name=MNC8 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2940 2 0 {name=l918d lab=VSS}
+C {devices/lab_wire.sym} 200 2990 0 0 {name=l917a lab=NS7}
+T {unit} 310 2935 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 2840 0 0 {name=MNC9 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 2840 2 0 {name=l919d lab=VSS}
+C {devices/lab_wire.sym} 200 2890 0 0 {name=l918a lab=NS8}
+T {unit} 310 2835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 2740 0 0 {name=MNC10 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 60 2740 0 0 {name=l920b lab=IREF}
+C {devices/lab_pin.sym} 260 2740 2 0 {name=l920d lab=VSS}
+C {devices/lab_wire.sym} 200 2790 0 0 {name=l919a lab=NS9}
+T {unit} 310 2735 0 0 0.2 0.2 {}
 
-T {Limit of 4 Ib on the trim and fast-attack sinks. With the proportional sink beside it, the tail stays under the DC-stability bound of the core up to five times the settled amplitude} 1400 2570 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2700 0 0 {name=MLIM w=64u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2670 2 0 {name=l400 lab=TAIL}
-C {devices/lab_pin.sym} 1380 2700 0 0 {name=l401 lab=IFF}
-C {devices/lab_pin.sym} 1420 2730 2 0 {name=l402 lab=TAILS}
-C {devices/lab_pin.sym} 1420 2700 2 0 {name=l403 lab=VSS}
-T {32 x IFF = 4 Ib on the trim and fast attack} 1570 2680 0 0 0.2 0.2 {}
-
-T {Integral path, 1/100 copies as ten units in series, so short-channel effects match the diodes} 0 2870 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=MSR1 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2970 2 0 {name=l901a lab=VDD}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l901b lab=IRECT}
-C {devices/lab_pin.sym} 20 3030 2 0 {name=l901c lab=PS1}
-C {devices/lab_pin.sym} 20 3000 2 0 {name=l901d lab=VDD}
-T {unit of MR} 170 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 3000 0 0 {name=MSR2 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2970 2 0 {name=l902a lab=PS1}
-C {devices/lab_pin.sym} 680 3000 0 0 {name=l902b lab=IRECT}
-C {devices/lab_pin.sym} 720 3030 2 0 {name=l902c lab=PS2}
-C {devices/lab_pin.sym} 720 3000 2 0 {name=l902d lab=VDD}
-T {unit} 870 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3000 0 0 {name=MSR3 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2970 2 0 {name=l903a lab=PS2}
-C {devices/lab_pin.sym} 1380 3000 0 0 {name=l903b lab=IRECT}
-C {devices/lab_pin.sym} 1420 3030 2 0 {name=l903c lab=PS3}
-C {devices/lab_pin.sym} 1420 3000 2 0 {name=l903d lab=VDD}
-T {unit} 1570 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3000 0 0 {name=MSR4 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2970 2 0 {name=l904a lab=PS3}
-C {devices/lab_pin.sym} 2080 3000 0 0 {name=l904b lab=IRECT}
-C {devices/lab_pin.sym} 2120 3030 2 0 {name=l904c lab=PS4}
-C {devices/lab_pin.sym} 2120 3000 2 0 {name=l904d lab=VDD}
-T {unit} 2270 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3300 0 0 {name=MSR5 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3270 2 0 {name=l905a lab=PS4}
-C {devices/lab_pin.sym} -20 3300 0 0 {name=l905b lab=IRECT}
-C {devices/lab_pin.sym} 20 3330 2 0 {name=l905c lab=PS5}
-C {devices/lab_pin.sym} 20 3300 2 0 {name=l905d lab=VDD}
-T {unit} 170 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 3300 0 0 {name=MSR6 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 3270 2 0 {name=l906a lab=PS5}
-C {devices/lab_pin.sym} 680 3300 0 0 {name=l906b lab=IRECT}
-C {devices/lab_pin.sym} 720 3330 2 0 {name=l906c lab=PS6}
-C {devices/lab_pin.sym} 720 3300 2 0 {name=l906d lab=VDD}
-T {unit} 870 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3300 0 0 {name=MSR7 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 3270 2 0 {name=l907a lab=PS6}
-C {devices/lab_pin.sym} 1380 3300 0 0 {name=l907b lab=IRECT}
-C {devices/lab_pin.sym} 1420 3330 2 0 {name=l907c lab=PS7}
-C {devices/lab_pin.sym} 1420 3300 2 0 {name=l907d lab=VDD}
-T {unit} 1570 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3300 0 0 {name=MSR8 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 3270 2 0 {name=l908a lab=PS7}
-C {devices/lab_pin.sym} 2080 3300 0 0 {name=l908b lab=IRECT}
-C {devices/lab_pin.sym} 2120 3330 2 0 {name=l908c lab=PS8}
-C {devices/lab_pin.sym} 2120 3300 2 0 {name=l908d lab=VDD}
-T {unit} 2270 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MSR9 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3570 2 0 {name=l909a lab=PS8}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l909b lab=IRECT}
-C {devices/lab_pin.sym} 20 3630 2 0 {name=l909c lab=PS9}
-C {devices/lab_pin.sym} 20 3600 2 0 {name=l909d lab=VDD}
-T {unit} 170 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 3600 0 0 {name=MSR10 w=5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 3570 2 0 {name=l910a lab=PS9}
-C {devices/lab_pin.sym} 680 3600 0 0 {name=l910b lab=IRECT}
-C {devices/lab_pin.sym} 720 3630 2 0 {name=l910c lab=CINT}
-C {devices/lab_pin.sym} 720 3600 2 0 {name=l910d lab=VDD}
-T {unit} 870 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3900 0 0 {name=MNC1 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3870 2 0 {name=l911a lab=NS1}
-C {devices/lab_pin.sym} -20 3900 0 0 {name=l911b lab=IREF}
-C {devices/lab_pin.sym} 20 3930 2 0 {name=l911c lab=VSS}
-C {devices/lab_pin.sym} 20 3900 2 0 {name=l911d lab=VSS}
-T {unit of MI} 170 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 3900 0 0 {name=MNC2 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 3870 2 0 {name=l912a lab=NS2}
-C {devices/lab_pin.sym} 680 3900 0 0 {name=l912b lab=IREF}
-C {devices/lab_pin.sym} 720 3930 2 0 {name=l912c lab=NS1}
-C {devices/lab_pin.sym} 720 3900 2 0 {name=l912d lab=VSS}
-T {unit} 870 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3900 0 0 {name=MNC3 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 3870 2 0 {name=l913a lab=NS3}
-C {devices/lab_pin.sym} 1380 3900 0 0 {name=l913b lab=IREF}
-C {devices/lab_pin.sym} 1420 3930 2 0 {name=l913c lab=NS2}
-C {devices/lab_pin.sym} 1420 3900 2 0 {name=l913d lab=VSS}
-T {unit} 1570 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3900 0 0 {name=MNC4 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 3870 2 0 {name=l914a lab=NS4}
-C {devices/lab_pin.sym} 2080 3900 0 0 {name=l914b lab=IREF}
-C {devices/lab_pin.sym} 2120 3930 2 0 {name=l914c lab=NS3}
-C {devices/lab_pin.sym} 2120 3900 2 0 {name=l914d lab=VSS}
-T {unit} 2270 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4200 0 0 {name=MNC5 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 4170 2 0 {name=l915a lab=NS5}
-C {devices/lab_pin.sym} -20 4200 0 0 {name=l915b lab=IREF}
-C {devices/lab_pin.sym} 20 4230 2 0 {name=l915c lab=NS4}
-C {devices/lab_pin.sym} 20 4200 2 0 {name=l915d lab=VSS}
-T {unit} 170 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 4200 0 0 {name=MNC6 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 4170 2 0 {name=l916a lab=NS6}
-C {devices/lab_pin.sym} 680 4200 0 0 {name=l916b lab=IREF}
-C {devices/lab_pin.sym} 720 4230 2 0 {name=l916c lab=NS5}
-C {devices/lab_pin.sym} 720 4200 2 0 {name=l916d lab=VSS}
-T {unit} 870 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 4200 0 0 {name=MNC7 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 4170 2 0 {name=l917a lab=NS7}
-C {devices/lab_pin.sym} 1380 4200 0 0 {name=l917b lab=IREF}
-C {devices/lab_pin.sym} 1420 4230 2 0 {name=l917c lab=NS6}
-C {devices/lab_pin.sym} 1420 4200 2 0 {name=l917d lab=VSS}
-T {unit} 1570 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4200 0 0 {name=MNC8 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 4170 2 0 {name=l918a lab=NS8}
-C {devices/lab_pin.sym} 2080 4200 0 0 {name=l918b lab=IREF}
-C {devices/lab_pin.sym} 2120 4230 2 0 {name=l918c lab=NS7}
-C {devices/lab_pin.sym} 2120 4200 2 0 {name=l918d lab=VSS}
-T {unit} 2270 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4500 0 0 {name=MNC9 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 4470 2 0 {name=l919a lab=NS9}
-C {devices/lab_pin.sym} -20 4500 0 0 {name=l919b lab=IREF}
-C {devices/lab_pin.sym} 20 4530 2 0 {name=l919c lab=NS8}
-C {devices/lab_pin.sym} 20 4500 2 0 {name=l919d lab=VSS}
-T {unit} 170 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 4500 0 0 {name=MNC10 w=5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 4470 2 0 {name=l920a lab=CINT}
-C {devices/lab_pin.sym} 680 4500 0 0 {name=l920b lab=IREF}
-C {devices/lab_pin.sym} 720 4530 2 0 {name=l920c lab=NS9}
-C {devices/lab_pin.sym} 720 4500 2 0 {name=l920d lab=VSS}
-T {unit} 870 4480 0 0 0.2 0.2 {}
-
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5600 0 0 {name=MPS w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 5570 2 0 {name=lx69140 lab=PF}
-C {devices/lab_pin.sym} -20 5600 0 0 {name=lx16805 lab=HOLD}
-C {devices/lab_pin.sym} 20 5630 2 0 {name=lx20382 lab=IREF}
-C {devices/lab_pin.sym} 20 5600 2 0 {name=lx89173 lab=VSS}
-T {switch, open once the hold ends; at V(IREF) MP3 carries IREF x 1.25/5} 170 5580 0 0 0.2 0.2 {}
-T {Large-amplitude watchdog: past about 10 times the settled rectified current it empties the release timer of startup, which restarts the oscillator} 0 5800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5900 0 0 {name=MWF w=1u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 5870 2 0 {name=lx96610 lab=WDOG}
-C {devices/lab_pin.sym} -20 5900 0 0 {name=lx86433 lab=PF}
-C {devices/lab_pin.sym} 20 5930 2 0 {name=lx24778 lab=VSS}
-C {devices/lab_pin.sym} 20 5900 2 0 {name=lx12544 lab=VSS}
-T {0.25 of MP2: 3 nA at the target, 130 nA in the rail-to-rail state, against the 25 nA that charges the timer} 170 5880 0 0 0.2 0.2 {}
-T {Both 1/100 copies feed C_int directly; before the arm, the clamp of startup holds C_int on its start-level diode, which takes their 1 nA, so no node floats to a rail and nothing steps C_int at the arm} 0 2300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MOQ w=28u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1770 2 0 {name=lx50518 lab=VDD}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=lx73971 lab=PREF}
-C {devices/lab_pin.sym} 1420 1830 2 0 {name=lx55166 lab=TAIL}
-C {devices/lab_pin.sym} 1420 1800 2 0 {name=lx43147 lab=VDD}
-T {0.7 IREF into the tail: cancels most of the settled proportional current, which follows IREF and not the bias, so the trim scales with the code; a full copy rang the loop on an IREF step} 1570 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 1320 0 0 {name=MPS w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 1380 2 0 {name=lx20382 lab=IREF}
+C {devices/lab_pin.sym} 260 1320 2 0 {name=lx89173 lab=VSS}
+T {switch, open once the hold ends; at V(IREF) MP3 carries IREF x 1.25/5} 100 1450 0 0 0.2 0.2 {}
+T {Large-amplitude watchdog: past about 10 times the settled rectified current it empties the release timer of startup, which restarts the oscillator} -200 1540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 1320 0 0 {name=MWF w=1u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1320 2 0 {name=lx12544 lab=VSS}
+T {0.25 of MP2: 3 nA at the target, 130 nA in the rail-to-rail state, against the 25 nA that charges the timer} 440 1470 0 0 0.2 0.2 {}
+T {Both 1/100 copies feed C_int directly; before the arm, the clamp of startup holds C_int on its start-level diode, which takes their 1 nA, so no node floats to a rail and nothing steps C_int at the arm} 460 2740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 80 0 0 {name=MOQ w=28u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 80 0 0 {name=lx73971 lab=PREF}
+C {devices/lab_pin.sym} 2140 80 2 0 {name=lx43147 lab=VDD}
+T {0.7 IREF into the tail: cancels most of the settled proportional current, which follows IREF and not the bias, so the trim scales with the code; a full copy rang the loop on an IREF step} 2040 -70 0 0 0.2 0.2 {}

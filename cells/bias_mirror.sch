@@ -6,169 +6,255 @@ S {}
 E {}
 T {==================================================
 bias_mirror.sch   Coded PTAT bias, (4 + code) x 25 nA
-==================================================} -600 -420 0 0 0.4 0.4 {}
+==================================================} -200 -120 0 0 0.4 0.4 {}
+N -200 150 260 150 {}
+N 260 150 520 150 {}
+N 520 150 780 150 {}
+N 780 150 1040 150 {}
+N 1040 150 1300 150 {}
+N 1300 150 1560 150 {}
+N 1560 150 1740 150 {}
+N -200 720 0 720 {}
+N 0 720 260 720 {}
+N 260 720 520 720 {}
+N 520 720 780 720 {}
+N 780 720 1040 720 {}
+N 1040 720 1300 720 {}
+N 1300 720 1560 720 {}
+N 1560 720 1900 720 {}
+N 1900 720 2160 720 {}
+N 2160 720 2420 720 {}
+N 2420 720 2680 720 {}
+N 2680 720 2940 720 {}
+N 0 600 -60 600 {}
+N -200 520 0 520 {}
+N 0 520 0 570 {}
+N 0 520 80 520 {}
+N 80 520 80 600 {}
+N 40 600 80 600 {}
+N 80 600 80 680 {}
+N 80 680 220 680 {}
+N 220 680 480 680 {}
+N 480 680 740 680 {}
+N 740 680 1000 680 {}
+N 1000 680 1260 680 {}
+N 1260 680 1520 680 {}
+N 0 630 0 720 {}
+N 260 600 320 600 {}
+N 220 600 220 680 {}
+N 260 630 260 720 {}
+N 260 570 260 400 {}
+N 520 600 580 600 {}
+N 480 600 480 680 {}
+N 520 630 520 720 {}
+N 520 510 520 540 {}
+N 520 540 520 570 {}
+N 520 480 580 480 {}
+N 520 450 520 400 {}
+N 780 600 840 600 {}
+N 740 600 740 680 {}
+N 780 630 780 720 {}
+N 780 510 780 540 {}
+N 780 540 780 570 {}
+N 780 480 840 480 {}
+N 780 450 780 400 {}
+N 1040 600 1100 600 {}
+N 1000 600 1000 680 {}
+N 1040 630 1040 720 {}
+N 1040 510 1040 540 {}
+N 1040 540 1040 570 {}
+N 1040 480 1100 480 {}
+N 1040 450 1040 400 {}
+N 1300 600 1360 600 {}
+N 1260 600 1260 680 {}
+N 1300 630 1300 720 {}
+N 1300 510 1300 540 {}
+N 1300 540 1300 570 {}
+N 1300 480 1360 480 {}
+N 1300 450 1300 400 {}
+N 260 400 520 400 {}
+N 520 400 780 400 {}
+N 780 400 1040 400 {}
+N 1040 400 1300 400 {}
+N 260 220 260 150 {}
+N 260 250 200 250 {}
+N 260 280 260 320 {}
+N 260 320 260 400 {}
+N 260 320 340 320 {}
+N 340 320 340 250 {}
+N 300 250 340 250 {}
+N 340 250 340 190 {}
+N 340 190 480 190 {}
+N 480 190 740 190 {}
+N 740 190 1000 190 {}
+N 1000 190 1260 190 {}
+N 480 250 480 190 {}
+N 520 220 520 150 {}
+N 520 250 580 250 {}
+N 520 280 520 320 {}
+N 520 320 600 320 {}
+N 740 250 740 190 {}
+N 780 220 780 150 {}
+N 780 250 840 250 {}
+N 780 280 780 320 {}
+N 780 320 860 320 {}
+N 1000 250 1000 190 {}
+N 1040 220 1040 150 {}
+N 1040 250 1100 250 {}
+N 1040 280 1040 320 {}
+N 1040 320 1120 320 {}
+N 1260 250 1260 190 {}
+N 1300 220 1300 150 {}
+N 1300 250 1360 250 {}
+N 1300 280 1300 320 {}
+N 1300 320 1380 320 {}
+N 1560 600 1620 600 {}
+N 1520 600 1520 680 {}
+N 1560 630 1560 720 {}
+N 1560 570 1560 320 {}
+N 1560 220 1560 150 {}
+N 1560 250 1500 250 {}
+N 1560 280 1560 320 {}
+N 1560 320 1640 320 {}
+N 1640 320 1640 250 {}
+N 1600 250 1640 250 {}
+N 1640 250 1700 250 {}
+N 1740 220 1740 150 {}
+N 1740 250 1800 250 {}
+N 1740 280 1740 320 {}
+N 1740 320 1820 320 {}
+N 1900 600 1840 600 {}
+N 1800 520 1900 520 {}
+N 1900 520 1900 570 {}
+N 1900 520 1980 520 {}
+N 1980 520 1980 600 {}
+N 1940 600 1980 600 {}
+N 1980 600 1980 680 {}
+N 1980 680 2120 680 {}
+N 2120 680 2380 680 {}
+N 2380 680 2640 680 {}
+N 2640 680 2900 680 {}
+N 1900 630 1900 720 {}
+N 2160 600 2220 600 {}
+N 2120 600 2120 680 {}
+N 2160 630 2160 720 {}
+N 2160 570 2160 530 {}
+N 2160 530 2240 530 {}
+N 2420 600 2480 600 {}
+N 2380 600 2380 680 {}
+N 2420 630 2420 720 {}
+N 2420 570 2420 530 {}
+N 2420 530 2500 530 {}
+N 2680 600 2740 600 {}
+N 2640 600 2640 680 {}
+N 2680 630 2680 720 {}
+N 2680 570 2680 530 {}
+N 2680 530 2760 530 {}
+N 2940 600 3000 600 {}
+N 2900 600 2900 680 {}
+N 2940 630 2940 720 {}
+N 2940 570 2940 530 {}
+N 2940 530 3020 530 {}
 
-T {Ports} -600 -130 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -560 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -560 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -560 80 0 0 {name=p3 lab=IPTAT}
-C {devices/ipin.sym} -560 120 0 0 {name=p4 lab=CODE0}
-C {devices/ipin.sym} -560 160 0 0 {name=p5 lab=CODE1}
-C {devices/ipin.sym} -560 200 0 0 {name=p6 lab=CODE2}
-C {devices/ipin.sym} -560 240 0 0 {name=p7 lab=CODE3}
-C {devices/opin.sym} -560 280 0 0 {name=p8 lab=IBN1}
-C {devices/opin.sym} -560 320 0 0 {name=p9 lab=IBP1}
-C {devices/opin.sym} -560 360 0 0 {name=p10 lab=IBN2}
-C {devices/opin.sym} -560 400 0 0 {name=p11 lab=IBP2}
-C {devices/opin.sym} -560 440 0 0 {name=p12 lab=IFF}
-C {devices/opin.sym} -560 480 0 0 {name=p13 lab=IBI}
-C {devices/opin.sym} -560 520 0 0 {name=p14 lab=IBR}
-C {devices/opin.sym} -560 560 0 0 {name=p15 lab=BIASOK}
+C {devices/iopin.sym} -200 150 2 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 720 2 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 520 0 0 {name=p3 lab=IPTAT}
+C {devices/ipin.sym} 480 480 0 0 {name=p4 lab=CODE0}
+C {devices/ipin.sym} 740 480 0 0 {name=p5 lab=CODE1}
+C {devices/ipin.sym} 1000 480 0 0 {name=p6 lab=CODE2}
+C {devices/ipin.sym} 1260 480 0 0 {name=p7 lab=CODE3}
+C {devices/opin.sym} 600 320 0 0 {name=p8 lab=IBN1}
+C {devices/opin.sym} 2240 530 0 0 {name=p9 lab=IBP1}
+C {devices/opin.sym} 860 320 0 0 {name=p10 lab=IBN2}
+C {devices/opin.sym} 2500 530 0 0 {name=p11 lab=IBP2}
+C {devices/opin.sym} 1380 320 0 0 {name=p12 lab=IFF}
+C {devices/opin.sym} 2760 530 0 0 {name=p13 lab=IBI}
+C {devices/opin.sym} 1820 320 0 0 {name=p14 lab=IBR}
+C {devices/opin.sym} 3020 530 0 0 {name=p15 lab=BIASOK}
 
-T {PTAT input} 0 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M0 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 lab=IPTAT}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IPTAT}
-C {devices/lab_pin.sym} 20 30 2 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {100 nA PTAT in, four units} 170 -20 0 0 0.2 0.2 {}
+T {PTAT input} -200 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 600 0 1 {name=M0 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 600 0 0 {name=l4 lab=VSS}
+T {100 nA PTAT in, four units} -70 650 0 1 0.2 0.2 {}
 
-T {Fixed four units} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MF w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 2 0 {name=l5 lab=SUM}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l6 lab=IPTAT}
-C {devices/lab_pin.sym} 20 330 2 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 300 2 0 {name=l8 lab=VSS}
-T {100 nA} 170 280 0 0 0.2 0.2 {}
+T {Fixed four units} 200 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=MF w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 600 2 0 {name=l8 lab=VSS}
+T {100 nA} 290 650 0 0 0.2 0.2 {}
 
-T {Code branches, long L for matching, series switch} 0 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MA0 w=2u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 2 0 {name=l9 lab=S0}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l10 lab=IPTAT}
-C {devices/lab_pin.sym} 20 630 2 0 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 20 600 2 0 {name=l12 lab=VSS}
-T {25 nA} 170 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 0 {name=MS0 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 2 0 {name=l13 lab=SUM}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l14 lab=CODE0}
-C {devices/lab_pin.sym} 720 630 2 0 {name=l15 lab=S0}
-C {devices/lab_pin.sym} 720 600 2 0 {name=l16 lab=VSS}
-T {switch} 870 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MA1 w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 570 2 0 {name=l17 lab=S1}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l18 lab=IPTAT}
-C {devices/lab_pin.sym} 1420 630 2 0 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 1420 600 2 0 {name=l20 lab=VSS}
-T {50 nA} 1570 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MS1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 570 2 0 {name=l21 lab=SUM}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l22 lab=CODE1}
-C {devices/lab_pin.sym} 2120 630 2 0 {name=l23 lab=S1}
-C {devices/lab_pin.sym} 2120 600 2 0 {name=l24 lab=VSS}
-T {switch} 2270 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MA2 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 2 0 {name=l25 lab=S2}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l26 lab=IPTAT}
-C {devices/lab_pin.sym} 20 930 2 0 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 20 900 2 0 {name=l28 lab=VSS}
-T {100 nA} 170 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=MS2 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 870 2 0 {name=l29 lab=SUM}
-C {devices/lab_pin.sym} 680 900 0 0 {name=l30 lab=CODE2}
-C {devices/lab_pin.sym} 720 930 2 0 {name=l31 lab=S2}
-C {devices/lab_pin.sym} 720 900 2 0 {name=l32 lab=VSS}
-T {switch} 870 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MA3 w=16u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 870 2 0 {name=l33 lab=S3}
-C {devices/lab_pin.sym} 1380 900 0 0 {name=l34 lab=IPTAT}
-C {devices/lab_pin.sym} 1420 930 2 0 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 1420 900 2 0 {name=l36 lab=VSS}
-T {200 nA} 1570 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MS3 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 870 2 0 {name=l37 lab=SUM}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l38 lab=CODE3}
-C {devices/lab_pin.sym} 2120 930 2 0 {name=l39 lab=S3}
-C {devices/lab_pin.sym} 2120 900 2 0 {name=l40 lab=VSS}
-T {switch} 2270 880 0 0 0.2 0.2 {}
+T {Code branches, long L for matching, series switch} 480 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MA0 w=2u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 600 2 0 {name=l12 lab=VSS}
+T {25 nA} 550 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 480 0 0 {name=MS0 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 480 2 0 {name=l16 lab=VSS}
+C {devices/lab_wire.sym} 520 540 0 0 {name=l9 lab=S0}
+T {switch} 550 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 600 0 0 {name=MA1 w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 840 600 2 0 {name=l20 lab=VSS}
+T {50 nA} 810 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 480 0 0 {name=MS1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 840 480 2 0 {name=l24 lab=VSS}
+C {devices/lab_wire.sym} 780 540 0 0 {name=l17 lab=S1}
+T {switch} 810 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 600 0 0 {name=MA2 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 600 2 0 {name=l28 lab=VSS}
+T {100 nA} 1070 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 480 0 0 {name=MS2 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 480 2 0 {name=l32 lab=VSS}
+C {devices/lab_wire.sym} 1040 540 0 0 {name=l25 lab=S2}
+T {switch} 1070 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 600 0 0 {name=MA3 w=16u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 600 2 0 {name=l36 lab=VSS}
+T {200 nA} 1330 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 480 0 0 {name=MS3 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 480 2 0 {name=l40 lab=VSS}
+C {devices/lab_wire.sym} 1300 540 0 0 {name=l33 lab=S3}
+C {devices/lab_wire.sym} 1300 400 0 0 {name=l37 lab=SUM}
+T {switch} 1330 530 0 0 0.2 0.2 {}
 
-T {Sum, then one copy per branch} 0 1070 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 2 0 {name=l41 lab=SUM}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l42 lab=SUM}
-C {devices/lab_pin.sym} 20 1170 2 0 {name=l43 lab=VDD}
-C {devices/lab_pin.sym} 20 1200 2 0 {name=l44 lab=VDD}
-T {summing diode} 170 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1200 0 0 {name=MPN1 w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1230 2 0 {name=l45 lab=IBN1}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l46 lab=SUM}
-C {devices/lab_pin.sym} 720 1170 2 0 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 720 1200 2 0 {name=l48 lab=VDD}
-T {Ib to exccii_a} 870 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1200 0 0 {name=MPN2 w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1230 2 0 {name=l49 lab=IBN2}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l50 lab=SUM}
-C {devices/lab_pin.sym} 1420 1170 2 0 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 1420 1200 2 0 {name=l52 lab=VDD}
-T {Ib to exccii_b} 1570 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MPNN w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1230 2 0 {name=l53 lab=NSUM}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l54 lab=SUM}
-C {devices/lab_pin.sym} 2120 1170 2 0 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 2120 1200 2 0 {name=l56 lab=VDD}
-T {Ib to the NMOS side} 2270 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MNN w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 2 0 {name=l57 lab=NSUM}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l58 lab=NSUM}
-C {devices/lab_pin.sym} 20 1530 2 0 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 20 1500 2 0 {name=l60 lab=VSS}
-T {NMOS diode} 170 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MNP1 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1470 2 0 {name=l61 lab=IBP1}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l62 lab=NSUM}
-C {devices/lab_pin.sym} 720 1530 2 0 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 720 1500 2 0 {name=l64 lab=VSS}
-T {Ib from exccii_a} 870 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1500 0 0 {name=MNP2 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1470 2 0 {name=l65 lab=IBP2}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l66 lab=NSUM}
-C {devices/lab_pin.sym} 1420 1530 2 0 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 1420 1500 2 0 {name=l68 lab=VSS}
-T {Ib from exccii_b} 1570 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MFF w=2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1530 2 0 {name=l69 lab=IFF}
-C {devices/lab_pin.sym} 2080 1500 0 0 {name=l70 lab=SUM}
-C {devices/lab_pin.sym} 2120 1470 2 0 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 2120 1500 2 0 {name=l72 lab=VDD}
-T {Ib/8 feed-forward} 2270 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MOFF w=2.4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 2 0 {name=l73 lab=IBI}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l74 lab=NSUM}
-C {devices/lab_pin.sym} 20 1830 2 0 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 20 1800 2 0 {name=l76 lab=VSS}
-T {0.3 Ib offset of the trim} 170 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1800 0 0 {name=MOK w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1770 2 0 {name=l77 lab=BIASOK}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l78 lab=NSUM}
-C {devices/lab_pin.sym} 720 1830 2 0 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 720 1800 2 0 {name=l80 lab=VSS}
-T {Ib/2 to the start-up block} 870 1780 0 0 0.2 0.2 {}
+T {Sum, then one copy per branch} -200 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 250 0 1 {name=MP w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l44 lab=VDD}
+T {summing diode} 240 340 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 250 0 0 {name=MPN1 w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 250 2 0 {name=l48 lab=VDD}
+T {Ib to exccii_a} 550 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 250 0 0 {name=MPN2 w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 840 250 2 0 {name=l52 lab=VDD}
+T {Ib to exccii_b} 810 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 250 0 0 {name=MPNN w=16u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 320 2 0 {name=l53 lab=NSUM}
+C {devices/lab_pin.sym} 1100 250 2 0 {name=l56 lab=VDD}
+T {Ib to the NMOS side} 1070 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 600 0 1 {name=MNN w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 520 0 0 {name=l58 lab=NSUM}
+C {devices/lab_pin.sym} 1840 600 0 0 {name=l60 lab=VSS}
+T {NMOS diode} 1830 650 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 600 0 0 {name=MNP1 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 600 2 0 {name=l64 lab=VSS}
+T {Ib from exccii_a} 2190 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 600 0 0 {name=MNP2 w=8u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 600 2 0 {name=l68 lab=VSS}
+T {Ib from exccii_b} 2450 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 250 0 0 {name=MFF w=2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 250 2 0 {name=l72 lab=VDD}
+T {Ib/8 feed-forward} 1330 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2660 600 0 0 {name=MOFF w=2.4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 600 2 0 {name=l76 lab=VSS}
+T {0.3 Ib offset of the trim} 2710 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 600 0 0 {name=MOK w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3000 600 2 0 {name=l80 lab=VSS}
+T {Ib/2 to the start-up block} 2970 650 0 0 0.2 0.2 {}
 
-T {Rectifier bias, 12.5 nA PTAT, not switched} 0 1970 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MR1 w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2070 2 0 {name=l81 lab=PR}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l82 lab=IPTAT}
-C {devices/lab_pin.sym} 20 2130 2 0 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 20 2100 2 0 {name=l84 lab=VSS}
-T {IPTAT/8} 170 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2100 0 0 {name=MR2 w=4u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2130 2 0 {name=l85 lab=PR}
-C {devices/lab_pin.sym} 680 2100 0 0 {name=l86 lab=PR}
-C {devices/lab_pin.sym} 720 2070 2 0 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 720 2100 2 0 {name=l88 lab=VDD}
-T {PMOS turn} 870 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2100 0 0 {name=MR3 w=2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2130 2 0 {name=l89 lab=IBR}
-C {devices/lab_pin.sym} 1380 2100 0 0 {name=l90 lab=PR}
-C {devices/lab_pin.sym} 1420 2070 2 0 {name=l91 lab=VDD}
-C {devices/lab_pin.sym} 1420 2100 2 0 {name=l92 lab=VDD}
-T {1:2, 6.25 nA keeps the rectifier offset low} 1570 2080 0 0 0.2 0.2 {}
+T {Rectifier bias, 12.5 nA PTAT, not switched} 1520 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 600 0 0 {name=MR1 w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 600 2 0 {name=l84 lab=VSS}
+T {IPTAT/8} 1590 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 250 0 1 {name=MR2 w=4u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 250 0 0 {name=l88 lab=VDD}
+C {devices/lab_wire.sym} 1640 320 0 0 {name=l85 lab=PR}
+T {PMOS turn} 1480 300 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 250 0 0 {name=MR3 w=2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 250 2 0 {name=l92 lab=VDD}
+T {1:2, 6.25 nA keeps the rectifier offset low} 1770 360 0 0 0.2 0.2 {}
