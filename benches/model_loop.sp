@@ -44,11 +44,15 @@ XR    vdd 0 ibr rin rout rectifier
 VROUT routm rout  0
 XLR   routm routm vdd vdd sg13_hv_pmos w=50u l=5u ng=1 m=1
 
-* the same rectifier under a 30 nA DC step, for its DC servo
+* a second rectifier under a 30 nA DC step, for its DC servo, with the
+* 6.25 nA PTAT bias of the bias mirror from its own source
 ISTEP 0     rin2  pwl(0 0 20u 0 20.1u 30n)
 RIN2  rin2  vrin  1g
 CIN2  rin2  0     50f
-XR2   vdd 0 ibr rin2 rout2 rectifier
+XR2   vdd 0 ib2 rin2 rout2 rectifier
+BIB2  vdd   ib2   i=6.25n*(temper+273.15)/300.15
+RIB2  vdd   ib2   1g
+CIB2  vdd   ib2   1p
 VROUT2 routm2 rout2 0
 XLR2  routm2 routm2 vdd vdd sg13_hv_pmos w=50u l=5u ng=1 m=1
 

@@ -171,7 +171,9 @@ now covers it; results stand in section 5 of the README and in signoff/pending.
    * - 17
      - Harmonics 3 to 6 on IO_I alone
      - low
-     - not worked on yet
+     - cause found (design failure notes, entries 31 to 33): the switching
+       input of the rectifier kicked back into the I mirror of exccii_b;
+       a class-AB common-gate buffer now holds the ZR output
      - thd, thd_typical (stretch)
    * - 18
      - Headroom read at one instant inside the start-up
@@ -186,8 +188,10 @@ now covers it; results stand in section 5 of the README and in signoff/pending.
    * - 20
      - Leaf schematics without wires
      - low
-     - not worked on yet
-     - reading
+     - every leaf cell redrawn with wires, signal from left to right, with
+       unchanged netlists
+     - LVS of the core (core configuration); netlists compared line by line
+       before and after
 
 4 Review of revision 3 (DC in the current domain)
 =================================================

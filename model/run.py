@@ -9,7 +9,8 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 
-# Leaf cells that stay schematics; the core comes from the sign-off netlist.
+# Leaf cells, taken from the project's netlists where the sign-off netlist
+# does not hold them
 SCHEMATIC_CELLS = ["exccii_a", "exccii_b", "bias_mirror", "gm_loss",
                    "rectifier", "amp_integrator", "startup"]
 
@@ -39,6 +40,13 @@ class Setup:
                        os.environ.get("SIGNOFF_TEMP", "27"))
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set") from None
+
+
+def defined(netlist):
+    """Subcircuits that a netlist defines, in lower case."""
+    with open(netlist) as source:
+        return {line.split()[1].lower() for line in source
+                if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
 def top_level(folder):
@@ -74,7 +82,7 @@ def simulate(setup, deck, folder, params=None, timeout=3600):
            f".include {setup.header}",
            f".include {setup.netlist}"]
     run += [f".include {os.path.join(ROOT, 'build', 'netlist', cell + '.spice')}"
-            for cell in SCHEMATIC_CELLS]
+            for cell in SCHEMATIC_CELLS if cell not in defined(setup.netlist)]
     if setup.osdi:
         run += [".control", f"pre_osdi {setup.osdi}", ".endc"]
     run += body

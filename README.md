@@ -91,8 +91,8 @@ The top cell `thaquadexciter` (spice/thaquadexciter.spice) has these ports.
 
 ## 4 Blocks
 
-Each leaf cell is an xschem schematic under cells/, with the reason for each
-size beside the device. The core (spice/core.spice) and the top level are
+Each leaf cell is an xschem schematic under cells/, drawn with wires from
+left to right and the reason for each size beside the device. The core (spice/core.spice) and the top level are
 hand-written SPICE.
 
 | Cell | Function |
@@ -100,7 +100,7 @@ hand-written SPICE.
 | exccii_a | translinear core, X2 with Z2N (k = 0.6), IO_Q through a replica of the I path |
 | exccii_b | translinear core, X1 with Z1N (k2 = 2.2), X2 to IO_I (kI = 5) and the rectifier (kR = 1.94) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
-| rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
+| rectifier | class-AB current-mode full-wave rectifier behind a class-AB common-gate input buffer, which holds the ZR output of exccii_b still, with a slow DC servo at its inner input |
 | amp_integrator | PI loop: 1/100 integral path (unit devices in series) clamped until the amplitude passes 0.25 of the target, proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack, PTAT feed-forward and offset, limit of 4 Ib on the trim and fast attack, watchdog on the filter node |
 | bias_mirror | code switching and one copy of Ib for each branch |
 | startup | hold of A, B and C_int, release timer, seed, watchdog restart, clamp of C_int to its start level until armed |
@@ -129,12 +129,34 @@ Other targets: `make netlist` (xschem to SPICE), `make layout` (the core in
 Magic), `make drc`, `make lvs` (Magic and netgen), `make pex` (osc on the
 extracted core), `make rules`, `make mc` (mismatch runs of rx, capratio and
 rect), `make crossings` and `make signoff` (the whole sign-off of the core
-and the top). The model, sweep-tune and datasheet targets are not built yet
-and fail with a message. The klayout Python module comes from pip
+and the top). `make sweep-tune` runs the model bench at every corner and
+writes f0 against all 16 codes (doc/sweep_tune.csv and doc/sweep_tune.png,
+both written by `python3 -m model table`). `make datasheet` writes
+doc/datasheet.md and its figures (written by doc/datasheet.py) from the last
+whole sign-off run in build/signoff, and runs `make signoff` first where
+there is none. The klayout Python module and matplotlib come from pip
 (requirements.txt), since the klayout package of the distribution does not
-serve it to python3.
+serve it to python3. OpenVAF (`openvaf`) must be on the path to compile the
+Verilog-A model; no package archive serves it, so CI stops with a message
+where it is missing.
 
-## 6 Layout of the project
+The design has no logic: the range pins are static and every block is
+analog, so there is no logic testbench, no Icarus run and no OpenROAD flow.
+
+## 6 Planted faults
+
+Each planted fault is a patch under tests/faults/ that the sign-off applies
+to a copy of the project, rebuilds and runs against the row named below; the
+first lines of each patch say that it is a deliberate test bug.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| one C1 unit of the drawn array on the VSS track | cap_unit_open.patch | lvs (core configuration) |
+| Z1N mirror of exccii_b drawn with the widths of its diodes, k2 from 2.26 to 1.0, schematic and layout alike | z1n_mirror_width.patch | z1n_gain (rx bench) |
+| output copy MFO of one rectifier half at half width | rectifier_half_width.patch | rectifier_offset (rect bench, 30 samples) |
+| sign of the quadrature error swapped in the measurement code | quadrature_sign.patch | the measurement tests (pytest) |
+
+## 7 Layout of the project
 
 | Path | Contents |
 |---|---|
@@ -142,6 +164,7 @@ serve it to python3.
 | spice/ | core and top level |
 | benches/ | ngspice testbenches |
 | measure/ | measurement package (numpy, scipy) run after the benches |
+| model/ | Verilog-A model, its fits from the block benches and the model bench |
 | tests/ | pytest tests of the measurements, inputs under tests/cases |
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |

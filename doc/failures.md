@@ -291,3 +291,58 @@ code 4 (osc at tt, ss_cold and ff_hot, extracted core). The start-up peak is
 left open after three attempts (entries 22, 26 and this one): a start trim
 that avoids the peak at code 4 lies too close to the critical tail at code
 15 and in the slow mismatch samples.
+
+## 30. Model integrator gain of the wrong sign at codes 0 and 15
+The first model bench (tt, extracted core) fitted a negative integral gain at
+codes 0 and 15, and OpenVAF refused the card. The nested DC sweep of the
+integrator began at zero rectified current, where the operating point of
+the first point converged to a state with 3.75 uA into C_int, against
+-0.96 nA at every later point. The sweep now begins at 10 nA, and the fitted
+gain is 0.0102 at every code. The model then oscillates at 189.6 kHz against
+191.4 kHz on the transistors at tt (model bench, extracted core).
+
+## 31. Odd harmonics of IO_I from the rectifier input
+IO_I carried 1.02% THD at tt, with H3 0.77%, H5 0.35% and H7 0.17%, while
+IO_Q carried 0.38% (osc at tt, extracted core, harmonic fit of the settled
+window). The class-AB input of the rectifier ran at 6.25 nA, so ZR swung
+306 mV peak to peak as a near-square wave. ZR is the drain of the kR copy,
+whose gates DN2/DP2 are those of the IO_I mirror, and the extraction couples
+ZR by 9.9 fF to IOI and by 5.6 fF to IBN2, so every edge reached IO_I and the
+bias of exccii_b. With ZR held at VMID by an ideal source in a scratch deck,
+THD fell to 0.28% and H4 to H6 under 0.001%; averaging the loss tail over
+half a cycle changed nothing (1.017%), so the 2 f0 ripple is not a cause. The
+rectifier now has an input buffer, a class-AB common-gate pair (MBN, MBP)
+off the translinear gates at about 0.1 uA, with two 1:1 mirrors into the
+old input node, now RIN. With the pair at 0.1 uA the fundamental on ZR fell
+from 168 to 67 mV, its H3 from 25 to 3.9 mV and THD to 0.077% at tt (osc,
+extracted core). Buffer devices at 1 um length let the steps of RIN back
+onto ZR through the drain (0.38%), and 8u/8u mirrors lost 7% of the
+rectified mean at 395 kHz, which put code 15 at 508 nA (tune at tt), so the
+buffer uses 2 um and small mirrors. At 0.1 uA the start-up burst at code 15
+at ff_hot no longer came down and ran into the rail-to-rail state (model
+bench, transistor run at code 15, extracted core), because the burst of
+about 6 times the target is already close to the runaway there (design
+review, seventh table, R12). The pair now runs at 0.2 uA (MBN 64u/2u, MBP
+256u/2u), and code 15 at ff_hot settles at 472 nA (tune at ff_hot). THD is
+0.26% at tt and 0.25% at ff_hot (osc, extracted core).
+
+## 32. Second harmonic on both outputs
+H2 starts in the X2 stage of exccii_a: IO_Q carries about 0.3%, and node B
+integrates that current and carries about half of it. On IO_I this adds to
+the sinh of exccii_b acting on the 1.07 mV of DC on node B, about 0.12% for
+each mV (scratch deck, 33 nA pulled from node A moved node B by 2.19 mV and
+gave 0.27%). At tt the two nearly cancel and leave 0.054% after the buffer
+of entry 31; before it, the uneven edges of ZR added their own H2 (0.53% in
+all). The DC of node B follows an offset of about 31 nA at node A. A wider
+mirror output of the loss pair (XM4 4.8u instead of 4u) nulled it in a
+scratch run at tt (IO_I DC from 69 to -8 nA) but raised H2 to 0.21%, since
+the cancellation went with it. It was not applied: it was tried at one
+corner on an earlier cut of the buffer, and the DC of the samples is random.
+
+## 33. Third harmonic of IO_Q
+IO_Q carries 0.27 to 0.43% of H3 over the osc runs (extracted core). It is
+the sinh of the X2 stage of exccii_a: V_B - V_A swings 0.3 UT and is itself
+clean (H3 under 0.03%). Node B integrates the current, which cancels most
+of the sinh term of exccii_b on IO_I. No change outside the drawn core
+removes it, since the only handle is the bias of exccii_a against its
+signal. IO_Q has no THD row.
