@@ -193,7 +193,7 @@ N 3040 550 3040 620 {}
 C {devices/iopin.sym} -200 0 2 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 620 2 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 440 0 0 {name=p3 lab=IB}
-C {devices/iopin.sym} 540 1220 0 0 {name=p4 lab=IN}
+C {devices/iopin.sym} 740 260 0 0 {name=p4 lab=IN}
 C {devices/opin.sym} 1300 380 0 0 {name=p5 lab=OUT}
 
 T {Bias, 12.5 nA quiescent} -200 -240 0 0 0.3 0.3 {}
@@ -225,7 +225,6 @@ C {devices/lab_wire.sym} 480 400 0 0 {name=l25 lab=GP}
 T {ground diode, sets the level without VMID} 380 670 0 0 0.2 0.2 {}
 
 T {Class-AB input} 600 -160 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l_rin1 lab=RIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 200 0 0 {name=MNI w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 200 2 0 {name=l32 lab=VSS}
 T {equal to MNA, carries the positive half} 810 200 0 0 0.2 0.2 {}
@@ -286,7 +285,7 @@ T {pair, 4.3 uS at 300 nA} 1560 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2060 300 0 1 {name=MS2 w=10u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l908d lab=VSS}
 C {devices/lab_wire.sym} 1930 370 0 0 {name=l908c lab=ST}
-T {sinks from RIN} 2060 400 0 0 0.2 0.2 {}
+T {sinks from IN} 2060 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1910 520 0 0 {name=MST w=12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1830 520 0 0 {name=l909b lab=STD}
 C {devices/lab_pin.sym} 1990 520 2 0 {name=l909d lab=VSS}
@@ -296,9 +295,9 @@ C {devices/lab_pin.sym} 1760 140 0 0 {name=l910d lab=VDD}
 C {devices/lab_wire.sym} 1900 210 0 0 {name=l910c lab=SD}
 T {mirror load} 1800 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 140 0 0 {name=MSM2 w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2140 210 2 0 {name=l911c lab=RIN}
+C {devices/lab_pin.sym} 2140 210 2 0 {name=l911c lab=IN}
 C {devices/lab_pin.sym} 2100 140 2 0 {name=l911d lab=VDD}
-T {sources into RIN} 2020 -30 0 0 0.2 0.2 {}
+T {sources into IN} 2020 -30 0 0 0.2 0.2 {}
 T {Servo tail reference: 6 x IB, then a PMOS 1:8, so the IB node carries no large gate and the rectifier is biased before the hold ends} 2680 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2780 520 0 0 {name=MST1 w=12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2700 520 0 0 {name=lx76836 lab=IB}
@@ -315,69 +314,3 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3060 520 0 1 {name=MSTD w=12u l=8u ng=1 m=1 model
 C {devices/lab_pin.sym} 2980 520 0 0 {name=lx28734 lab=VSS}
 C {devices/lab_pin.sym} 3180 520 2 0 {name=lx21863 lab=STD}
 T {diode of the servo tail} 3020 690 0 0 0.2 0.2 {}
-
-T {Input buffer: a class-AB common-gate pair holds IN, the ZR output of exccii_b, so that the switching halves at RIN no longer kick back into its I mirror} 500 860 0 0 0.3 0.3 {}
-N 560 960 660 960 {}
-N 660 960 860 960 {}
-C {devices/lab_pin.sym} 560 960 0 0 {name=l_bvdd lab=VDD}
-N 660 960 660 990 {}
-N 860 960 860 990 {}
-N 620 1020 600 1020 {}
-N 600 1020 600 1080 {}
-N 600 1080 660 1080 {}
-N 660 1050 660 1080 {}
-N 660 1080 660 1130 {}
-N 820 1020 760 1020 {}
-N 760 1020 760 1080 {}
-N 760 1080 660 1080 {}
-C {devices/lab_wire.sym} 760 1080 0 0 {name=l_bn lab=BN}
-N 660 1020 720 1020 {}
-N 860 1020 920 1020 {}
-N 620 1160 560 1160 {}
-N 660 1160 720 1160 {}
-N 660 1190 660 1220 {}
-N 660 1220 660 1250 {}
-N 660 1220 540 1220 {}
-N 660 1280 700 1280 {}
-N 700 1280 700 1220 {}
-N 700 1220 660 1220 {}
-N 620 1280 560 1280 {}
-N 660 1310 660 1340 {}
-N 660 1340 660 1370 {}
-N 620 1400 600 1400 {}
-N 600 1400 600 1340 {}
-N 600 1340 660 1340 {}
-N 820 1400 760 1400 {}
-N 760 1400 760 1340 {}
-N 760 1340 660 1340 {}
-C {devices/lab_wire.sym} 760 1340 0 0 {name=l_bp lab=BP}
-N 660 1400 720 1400 {}
-N 860 1400 920 1400 {}
-N 860 1050 860 1220 {}
-N 860 1220 860 1370 {}
-N 860 1220 960 1220 {}
-C {devices/lab_pin.sym} 960 1220 2 0 {name=l_rin2 lab=RIN}
-N 660 1430 660 1460 {}
-N 860 1430 860 1460 {}
-N 560 1460 660 1460 {}
-N 660 1460 860 1460 {}
-C {devices/lab_pin.sym} 560 1460 0 0 {name=l_bvss lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1160 0 0 {name=MBN w=64u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 560 1160 0 0 {name=l_bgn lab=GN}
-C {devices/lab_pin.sym} 720 1160 2 0 {name=l_bnb lab=VSS}
-T {32 x MNA in W/L, about 0.2 uA quiescent; at 0.1 uA the start-up burst at code 15 ran away at ff_hot, and at L = 1 um the steps of RIN came back through the drain} 960 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1280 0 0 {name=MBP w=256u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 560 1280 0 0 {name=l_bgp lab=GP}
-T {32 x MPA in W/L, well on source as MPA} 960 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1020 0 0 {name=MBDP w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1020 2 0 {name=l_bdpb lab=VDD}
-T {diode, small so that the mirror keeps up at 400 kHz (code 15)} 960 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1020 0 0 {name=MBOP w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1020 2 0 {name=l_bopb lab=VDD}
-T {1:1 into RIN; the quiescent currents of both halves cancel there and the servo takes their mismatch} 960 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1400 0 0 {name=MBDN w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1400 2 0 {name=l_bdnb lab=VSS}
-T {diode, small as MBDP} 960 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1400 0 0 {name=MBON w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1400 2 0 {name=l_bonb lab=VSS}
-T {1:1 out of RIN, as MBOP} 960 1430 0 0 0.2 0.2 {}

@@ -172,8 +172,9 @@ now covers it; results stand in section 5 of the README and in signoff/pending.
      - Harmonics 3 to 6 on IO_I alone
      - low
      - cause found (design failure notes, entries 31 to 33): the switching
-       input of the rectifier kicked back into the I mirror of exccii_b;
-       a class-AB common-gate buffer now holds the ZR output
+       input of the rectifier kicks back into the I mirror of exccii_b; a
+       buffer that holds ZR still cut THD to 0.26% but moved the I path
+       2.2 degrees against the drawn Q replica, and was taken back
      - thd, thd_typical (stretch)
    * - 18
      - Headroom read at one instant inside the start-up

@@ -100,7 +100,7 @@ hand-written SPICE.
 | exccii_a | translinear core, X2 with Z2N (k = 0.6), IO_Q through a replica of the I path |
 | exccii_b | translinear core, X1 with Z1N (k2 = 2.2), X2 to IO_I (kI = 5) and the rectifier (kR = 1.94) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
-| rectifier | class-AB current-mode full-wave rectifier behind a class-AB common-gate input buffer, which holds the ZR output of exccii_b still, with a slow DC servo at its inner input |
+| rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
 | amp_integrator | PI loop: 1/100 integral path (unit devices in series) clamped until the amplitude passes 0.25 of the target, proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack, PTAT feed-forward and offset, limit of 4 Ib on the trim and fast attack, watchdog on the filter node |
 | bias_mirror | code switching and one copy of Ib for each branch |
 | startup | hold of A, B and C_int, release timer, seed, watchdog restart, clamp of C_int to its start level until armed |
@@ -169,4 +169,4 @@ first lines of each patch say that it is a deliberate test bug.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | design review, design failures, crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off, extracted core) |
+| doc/ | design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off, extracted core) |

@@ -310,29 +310,30 @@ whose gates DN2/DP2 are those of the IO_I mirror, and the extraction couples
 ZR by 9.9 fF to IOI and by 5.6 fF to IBN2, so every edge reached IO_I and the
 bias of exccii_b. With ZR held at VMID by an ideal source in a scratch deck,
 THD fell to 0.28% and H4 to H6 under 0.001%; averaging the loss tail over
-half a cycle changed nothing (1.017%), so the 2 f0 ripple is not a cause. The
-rectifier now has an input buffer, a class-AB common-gate pair (MBN, MBP)
-off the translinear gates at about 0.1 uA, with two 1:1 mirrors into the
-old input node, now RIN. With the pair at 0.1 uA the fundamental on ZR fell
-from 168 to 67 mV, its H3 from 25 to 3.9 mV and THD to 0.077% at tt (osc,
-extracted core). Buffer devices at 1 um length let the steps of RIN back
-onto ZR through the drain (0.38%), and 8u/8u mirrors lost 7% of the
-rectified mean at 395 kHz, which put code 15 at 508 nA (tune at tt), so the
-buffer uses 2 um and small mirrors. At 0.1 uA the start-up burst at code 15
-at ff_hot no longer came down and ran into the rail-to-rail state (model
-bench, transistor run at code 15, extracted core), because the burst of
-about 6 times the target is already close to the runaway there (design
-review, seventh table, R12). The pair now runs at 0.2 uA (MBN 64u/2u, MBP
-256u/2u), and code 15 at ff_hot settles at 472 nA (tune at ff_hot). THD is
-0.26% at tt and 0.25% at ff_hot (osc, extracted core).
+half a cycle changed nothing (1.017%), so the 2 f0 ripple is not a cause. An input buffer in the rectifier was tried: a class-AB common-gate pair
+(MBN, MBP) off the translinear gates, with two 1:1 mirrors into the old input
+node. At 0.1 uA it cut the fundamental on ZR from 168 to 67 mV, its H3 from
+25 to 3.9 mV and THD to 0.077% at tt (osc, extracted core), but the start-up
+burst at code 15 at ff_hot, about 6 times the target and already close to the
+runaway there (design review, seventh table, R12), no longer came down (model
+bench, transistor run at code 15). At 0.2 uA code 15 at ff_hot settled at
+472 nA and THD was 0.26% at tt (tune and osc, extracted core). The whole
+sign-off of that revision then failed the path_phase row at -2.67 to -2.71
+degrees at every corner (pathphase bench, schematic), and the quadrature
+error of the 30 samples reached -1.91 degrees (osc, extracted core). With ZR
+held still, the Miller load of the kR copy on DN2/DP2 is gone, so the I path
+lags about 2.2 degrees less, while its Q replica in exccii_a still follows
+the old lag. The buffer was taken back. It needs the Q replica retuned,
+which is drawn in the core, so THD stays at 1.02% at tt (osc, extracted
+core) against the 2% limit, and the stretch row thd_typical stays missed.
 
 ## 32. Second harmonic on both outputs
 H2 starts in the X2 stage of exccii_a: IO_Q carries about 0.3%, and node B
 integrates that current and carries about half of it. On IO_I this adds to
 the sinh of exccii_b acting on the 1.07 mV of DC on node B, about 0.12% for
 each mV (scratch deck, 33 nA pulled from node A moved node B by 2.19 mV and
-gave 0.27%). At tt the two nearly cancel and leave 0.054% after the buffer
-of entry 31; before it, the uneven edges of ZR added their own H2 (0.53% in
+gave 0.27%). At tt the two nearly cancel and leave 0.054% with the buffer
+of entry 31; without it, the uneven edges of ZR add their own H2 (0.53% in
 all). The DC of node B follows an offset of about 31 nA at node A. A wider
 mirror output of the loss pair (XM4 4.8u instead of 4u) nulled it in a
 scratch run at tt (IO_I DC from 69 to -8 nA) but raised H2 to 0.21%, since
