@@ -58,8 +58,8 @@ thaquadexciter is a resistorless current-mode quadrature sine oscillator for IHP
 It supplies the I/Q excitation and demodulation reference of a loop-powered impedance
 and conductivity transmitter from its 3.3 V rail. Its two output currents carry 400 nA
 peak, IO_Q leads IO_I by 90 degrees, and the design frequency is 200 kHz. Two class-AB
-translinear EX-CCCII cells integrate on grounded cap_cmim capacitors (C1 = 13.2 pF,
-C2 = 6.6 pF). Their X resistance Rx = UT/(2 Ib) is the only resistance in the loop, so
+translinear EX-CCCII cells integrate on grounded cap_cmim capacitors (C1 = 16.1 pF,
+C2 = 8.0 pF). Their X resistance Rx = UT/(2 Ib) is the only resistance in the loop, so
 f0 follows the bias.
 
 An amplitude loop (full-wave current rectifier, PI integrator and a loss pair across C1)
@@ -114,6 +114,19 @@ def need(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
     return path
+
+
+def printed(path, names):
+    """Figures that a bench printed as 'name = value' in its post.log."""
+    found = {}
+    for index, line in enumerate(need(path).read_text().splitlines(), 1):
+        name, equals, text = line.partition("=")
+        if equals and name.strip() in names:
+            found[name.strip()] = parse_number(text.strip(), f"{path}:{index}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
+    return found
 
 
 def parse_number(text, where):
@@ -291,7 +304,7 @@ def condition(row, corners):
         text += {"vdd": f", {listed} V", "code": f", code {listed}",
                  "temp": f", {listed} C"}[key]
     if row.bench == "model":
-        text += ", model against the osc bench on the extracted core"
+        text += ", model against the transistors of the same bench, extracted core"
     return text
 
 
@@ -394,8 +407,9 @@ def render(data):
     add(f"At tt and code 4 the oscillator runs at {number(tt['f0'])} kHz with "
         f"{number(tt['function_tt'])} nA peak on IO_I and draws "
         f"{number(tt['supply_current'])} uA ({number(tt['supply_current'] * 3.3)} uW at "
-        "3.3 V) on the extracted core. Every value in this datasheet is taken from the "
-        f"{data.label} in {data.folder}, which ended {data.top_report['verdict']} for the "
+        "3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and "
+        "every value in it is taken from the "
+        f"{data.label}, which ended {data.top_report['verdict']} for the "
         f"top and {core['verdict']} for the core.\n")
 
     add(DIAGRAM_AND_PORTS)
@@ -459,24 +473,33 @@ def render(data):
     add(f"Over the {rows['output_dc_i_mismatch'].samples} mismatch samples at tt the output "
         f"DC spreads {' and '.join(spread)}.\n")
 
-    # f0 against corner and temperature
-    add("## 8 f0 against corner and temperature\n")
-    add("The table gives f0 of the osc bench and the tuning ratio of the tune bench at "
-        "each corner, both on the extracted core.\n")
-    add(table(["Corner", "VDD (V)", "Temperature (C)", "f0 (kHz)", "f0 code 15 / code 0"],
-              [[name, f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
-                number(value_at(rows["f0"], name)), number(value_at(rows["f0_ratio"], name))]
+    # f0 against supply and temperature
+    add("## 8 f0 against supply and temperature\n")
+    add("The table gives f0 of the osc bench on the extracted core at each corner and supply, "
+        "as the bench printed it, with the tuning ratio of the tune bench. A corner runs at "
+        "3.3 V only where that is its own supply.\n")
+    supplies = sorted({vdd for _, vdd in data.supply})
+    add(table(["Corner", "Temperature (C)"] + [f"f0 at {vdd:.1f} V (kHz)" for vdd in supplies]
+              + ["f0 code 15 / code 0"],
+              [[name, f"{corner['temp']:g}"]
+               + [number(data.supply[name, vdd]) if (name, vdd) in data.supply else "not run"
+                  for vdd in supplies]
+               + [number(value_at(rows["f0_ratio"], name))]
                for name, corner in corners.items()]))
     add("The drift bench runs the oscillator at tt and 3.3 V at -40, 27 and 85 C under the "
-        f"PTAT bias. The largest change of f0 from 27 C is {number(tt['f0_drift'])}%.\n")
+        f"PTAT bias, where f0 is {number(data.drift['f0_cold_khz'])}, "
+        f"{number(data.drift['f0_room_khz'])} and {number(data.drift['f0_hot_khz'])} kHz. "
+        f"The largest change from 27 C is {number(tt['f0_drift'])}%.\n")
 
     # f0 against code
     add("## 9 f0 against code\n")
     sweep, sweep_corners = data.sweep
-    add("The model f0 at every code comes from make sweep-tune, which runs the Verilog-A "
-        "model. At codes 0, 4 and 15 the same file holds f0 of the "
-        "transistor circuit on the extracted core. The model error at code 4 is judged by row "
-        "model_f0 in section 4. The table gives both at each corner.\n")
+    add("The model f0 at every code comes from the model bench at each corner, which fits "
+        "the Verilog-A model to block benches at codes 0, 4 and 15 and runs it at all 16 codes "
+        "(doc/sweep_tune.csv, written by python3 -m model table, as make sweep-tune does). "
+        "At codes 0, 4 and 15 the same file holds f0 of the transistor circuit on the "
+        "extracted core. Rows model_f0_code_0, model_f0 and model_f0_code_15 of section 4 "
+        "judge the model there. The table gives both at each corner.\n")
     add(table(["Code"] + [f"{corner} {side} (kHz)" for corner in sweep_corners
                           for side in ("model", "transistors")],
               [[code] + [number(value) if value is not None else "not run"
@@ -540,6 +563,12 @@ def build(args):
         win = window(waves["time"], waves["iout_i"], CURRENT_FLOOR)
     except MeasureError as error:
         raise DatasheetError(f"{osc}: {error}") from None
+    spec = top / "spec"
+    supply = {}
+    for name, corner in corners.items():
+        for vdd, run in ((3.0, f"{name}_vdd_3.0"), (corner["vdd"], name), (3.6, f"{name}_vdd_3.6")):
+            supply[name, vdd] = printed(spec / "osc" / run / "post.log", ["f0_khz"])["f0_khz"]
+    drift = printed(spec / "drift" / "tt" / "post.log", ["f0_cold_khz", "f0_room_khz", "f0_hot_khz"])
     sweep_path, output = Path(args.sweep_tune), Path(args.output)
     need(LAYOUT_PNG)
     label = args.label.strip()
@@ -548,8 +577,8 @@ def build(args):
     text = render(SimpleNamespace(
         label=label, folder=folder, corners=corners, rows=rows, top_rows=top_rows,
         core_rows=core_rows, top_report=top_report, core_report=core_report, win=win,
-        sweep=read_sweep(sweep_path, corners), sweep_path=sweep_path,
-        pending=read_pending(PENDING, rows), output=output))
+        sweep=read_sweep(sweep_path, corners), sweep_path=sweep_path, supply=supply,
+        drift=drift, pending=read_pending(PENDING, rows), output=output))
 
     # files, once every input has been read
     output.mkdir(parents=True, exist_ok=True)

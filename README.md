@@ -5,7 +5,7 @@ IHP SG13G2. It supplies the I/Q excitation and demodulation reference of a
 loop-powered impedance and conductivity transmitter from its 3.3 V rail, at
 200 kHz and 400 nA peak on two output currents, IO_Q leading IO_I by 90
 degrees. Two class-AB translinear EX-CCCII cells integrate on grounded cap_cmim
-capacitors (C1 = 13.2 pF, C2 = 6.6 pF), with their X resistance Rx = UT/(2 Ib)
+capacitors (C1 = 16.1 pF, C2 = 8.0 pF), with their X resistance Rx = UT/(2 Ib)
 as the only resistance in the loop. An amplitude loop (full-wave current
 rectifier, PI integrator, loss pair across C1) holds the amplitude to a
 reference current, and a start-up block holds the core until the bias is up
@@ -29,8 +29,9 @@ and restarts it if a node runs to a rail. The bias of both cells is
 
 The table below gives the worst figure over the corners tt, ss_cold (ss,
 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C) at code 4, from the whole sign-off
-run of CI (`signoff run signoff/thaquadexciter.toml`, its
-build/signoff/thaquadexciter/spec/table.md). The drawn core (both EX-CCCII
+run of CI on commit 0f0e25c (`signoff run signoff/thaquadexciter.toml`, its
+build/signoff/thaquadexciter/spec/table.md). doc/datasheet.md gives every
+row with its typical value, and doc/model.md the Verilog-A model. The drawn core (both EX-CCCII
 cells and the C1/C2 array) runs extracted in the osc, tune, agc, drift,
 recovery and headroom benches, with every other block from its schematic;
 the Source column says which. The mismatch rows give the worst of 30
@@ -56,7 +57,9 @@ fixed-seed samples at tt and the sample that gave it.
 | Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0364 | tt | schematic | met |
 | C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00015 | tt | schematic | met |
 | rectifier offset, 30 samples | within 8% | 6.34% | tt, sample 21 | schematic | met |
-| model f0 | within 3% | not measured |  |  | open, no model yet |
+| model f0 against the extracted core, code 4 | within 3% | -1.15% | ss_cold | model | met |
+| model f0 at codes 0 and 15 (project) | within 3% | -1.17% | ss_cold, code 0 | model | met |
+| Z1N gain k2 (project) | 2.0 to 2.5 | 2.261 (2.255 at ff_hot) | ss_cold | schematic | met |
 | THD at tt (stretch) | at most 0.5% | 1.02% | tt | extracted core | missed, printed only |
 | f0 drift, -40 to 85 C (stretch) | at most 5% | 0.31% | tt | extracted core | met |
 | start-up peak (project) | at most 1.5 | 2.40 | ff_hot, 3.6 V | extracted core | open |
@@ -66,13 +69,16 @@ fixed-seed samples at tt and the sample that gave it.
 
 Rows of the project's own, one for each finding of the design review, are
 listed in doc/design_review.rst, and doc/crossings.md gives the five
-crossings of the ranges (`make crossings`). The start-up peak is open (1.50 to 2.40
-times the settled amplitude against 1.5), and the output DC, a stretch row,
-is missed. signoff/pending lists every open row and every part not built
-yet, and CI prints it. The whole run therefore ends SIGNOFF OPEN (every
-failing item is on that list), which is not a sign-off. The core's own
-configuration (signoff/core.toml: DRC, LVS and the path phase of the core)
-ends SIGNOFF PASS. On 8 cores the whole CI took 936 s, 921 s of it in the two sign-off runs.
+crossings of the ranges (`make crossings`, run on an earlier revision with
+the same circuit). The start-up peak is unmet (1.50 to 2.40 times the
+settled amplitude against 1.5) and stands as out of reach after three
+recorded attempts (doc/attempts); the output DC and the THD at tt, both
+stretch rows, are missed. signoff/pending lists every open row and every
+part not built yet, and CI prints it. The whole run therefore ends SIGNOFF
+OPEN (every failing item is on that list), which is not a sign-off. The
+core's own configuration (signoff/core.toml: DRC, LVS and the path phase of
+the core) ends SIGNOFF PASS. On 8 cores the whole CI took 1009 s, 892 s of
+it in the two sign-off runs.
 
 ## 3 Ports
 
@@ -169,4 +175,4 @@ first lines of each patch say that it is a deliberate test bug.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of the whole sign-off, extracted core) |
+| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py from the whole sign-off run of CI), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core) |

@@ -1,0 +1,105 @@
+# Verilog-A model
+
+## 1 Equations
+
+The model (model/thaquadexciter.va, module `thaquadexciter_model`) is the
+two node equations of the core with small-signal voltages on nodes A and B
+taken against VMID:
+
+    C_A dvA/dt = -i_X1 + k2 z2 - i_loss(vA) - g_A vA
+    C_B dvB/dt = -k z1 - g_B vB
+    i_X1 = G1 Vs sinh((vA - vB)/Vs)      X2 of exccii_a, from A to B
+    i_X2 = G2 Vs sinh(vB/Vs)             X ports of exccii_b, to VMID
+
+Each mirror path is one pole: z1 follows i_X1 with tau_k (Z2N of exccii_a),
+z2 follows i_X2 with tau_2 (Z1N of exccii_b), zi follows i_X2 with tau_i (the
+X2 mirror of exccii_b, which feeds IO_I = kI zi and the rectifier) and zq
+follows the Z2N current with tau_q (the Q replica chain, IO_Q = kQ zq). The
+loss pair draws g_loss I_tail tanh(vA/(2 n_loss UT)) from node A.
+
+The amplitude loop follows the circuit. The DC servo of the rectifier
+removes the mean of kR zi with the time constant tau_servo, and the
+rectifier gives g_rect times the magnitude of what is left. The tail is
+
+    I_tail = I_0 + Kp I_pf + L (S + F)/(S + F + L)
+
+where I_pf is the rectified current through the ripple filter (tau_pf),
+S = I_s exp(V_cint/V_t) is the integrator trim, counted from its start
+level I_s, F = K_fa max(0, I_rect - I_fa) is the fast attack, and L is the
+limiter MLIM in series with both. C_int charges with a_r I_rect - I_c0.
+OpenVAF models are continuous in time, so the start-up block (hold, release
+timer, seed and watchdog) is not modelled: the model starts from a seed of
+3.4 mV on node A with C_int at its start level.
+
+## 2 Parameters
+
+The model bench (`python3 -m model bench`, a command bench of the sign-off)
+takes every parameter from block benches at the same corner, at codes 0, 4
+and 15, with the core extracted from the layout:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| benches/model_cells.sp | bias_mirror, exccii_a, exccii_b, DC sweep of Y with every port held at VMID | Vs, k2, kR, G1 |
+| benches/model_core.sp | bias_mirror, extracted core, loss pair with its tail off, rectifier, host loads, A and B driven in turn (AC) | C_A, C_B, g_A, g_B, k, tau_k, G2, tau_2, kI, tau_i, kQ, tau_q |
+| benches/model_loop.sp | loss pair, amp_integrator with C_int, rectifier at 200 kHz and under a DC step | g_loss, n_loss, Kp, tau_pf, I_0, I_s, V_t, L, K_fa, I_fa, a_r, I_c0, C_int, g_rect, tau_servo |
+
+The AC entries are matched in gain and phase at the small-signal f0 of the
+measured two-node admittance, so each path keeps its lag there, and the
+VMID source impedance of 1 kohm, which moves VMID with the X currents,
+stays inside G2 and the node conductances. Between the three codes every
+parameter is interpolated, quadratic in log(Ib), after scaling by the power
+of Ib that it follows (conductances and currents Ib, time constants 1/Ib,
+gains and capacitances none), so the moderate inversion of the top codes is
+kept.
+
+The table below gives the parameters at code 4 from the model bench of the
+whole sign-off run of 0f0e25c in CI (block benches on the extracted core).
+
+| Parameter | Meaning | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1/G1 (kohm) | Rx of exccii_a | 66.6 | 69.8 | 64.3 |
+| 1/G2 (kohm) | Rx of exccii_b, VMID source included | 70.4 | 73.7 | 68.1 |
+| Vs (mV) | sinh scale of the X stages | 34.4 | 28.5 | 40.1 |
+| k | Z2N gain of exccii_a | 0.612 | 0.612 | 0.612 |
+| tau_k (ns) | Z2N path | 64.9 | 68.8 | 63.2 |
+| k2 | Z1N gain of exccii_b | 2.256 | 2.261 | 2.255 |
+| tau_2 (ns) | Y buffer and Z1N path | 143 | 151 | 138 |
+| kI, kQ, kR | output and rectifier gains | 5.11, 6.26, 1.98 | 5.12, 6.20, 1.98 | 5.12, 6.38, 1.98 |
+| tau_i, tau_q (ns) | I mirror, Q replica chain | 298, 308 | 314, 322 | 291, 305 |
+| C_A, C_B (pF) | C1 and C2 with node parasitics | 16.50, 10.54 | 18.10, 11.39 | 14.90, 9.69 |
+| n_loss | slope factor of the loss pair | 1.56 | 1.67 | 1.50 |
+| Kp | proportional gain | 2.09 | 2.14 | 2.07 |
+| L (nA) | limit of trim and fast attack | 872 | 680 | 1239 |
+| C_int (pF) | integrator capacitance | 2.24 | 2.46 | 2.03 |
+| tau_servo (us) | DC servo of the rectifier | 5.7 | 7.0 | 4.8 |
+
+The static tail fit leaves 20 to 25 nA rms over a grid of 41 rectified
+currents and 21 levels of C_int.
+
+## 3 Agreement with the extracted core
+
+The model bench also runs the whole circuit on transistors, with the core
+extracted, at codes 0, 4 and 15 (the decks of the tune and osc benches), and
+compares f0 in the settled window. The table gives the figures of the whole
+sign-off run of 0f0e25c in CI; rows model_f0, model_f0_code_0 and
+model_f0_code_15 hold each error within 3% at every corner.
+
+| Corner | Code 0, model / extracted core (kHz) | Code 4 | Code 15 | Error at 0, 4, 15 (%) |
+|---|---|---|---|---|
+| tt | 103.0 / 103.9 | 189.5 / 191.4 | 395.4 / 394.8 | -0.87, -0.97, +0.16 |
+| ss_cold | 91.5 / 92.6 | 167.3 / 169.2 | 346.2 / 346.4 | -1.17, -1.15, -0.06 |
+| ff_hot | 116.2 / 116.9 | 213.9 / 215.5 | 446.0 / 444.0 | -0.60, -0.74, +0.43 |
+
+The settled IO_I of the model at code 4 is 394.8, 383.5 and 404.4 nA at tt,
+ss_cold and ff_hot, against 401.4, 387.8 and 406.5 nA of the osc bench at
+the same corners (extracted core). `make sweep-tune` runs the same bench at
+every corner and writes doc/sweep_tune.csv and doc/sweep_tune.png.
+
+## 4 Limits
+
+The model has no mismatch and no offsets, so it gives no output DC, and its
+THD holds only the sinh, tanh and ripple terms, not the kickback of the
+rectifier input (design failure notes, entry 31). The start-up block is
+left out, so the start-up peak and the settling of the model do not stand
+for the circuit. Supply enters only through the block benches at the
+corner's own supply.
