@@ -78,7 +78,10 @@ part not built yet, and CI prints it. The whole run therefore ends SIGNOFF
 OPEN (every failing item is on that list), which is not a sign-off. The
 core's own configuration (signoff/core.toml: DRC, LVS and the path phase of
 the core) ends SIGNOFF PASS. On 8 cores the whole CI took 1009 s, 892 s of
-it in the two sign-off runs.
+it in the two sign-off runs. A release run (`signoff run --release` on both
+configurations, same commit) ended SIGNOFF PASS for the core and SIGNOFF
+OPEN for the top, with the start-up peak alone open and recorded as out of
+reach.
 
 ## 3 Ports
 
@@ -175,4 +178,4 @@ first lines of each patch say that it is a deliberate test bug.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py from the whole sign-off run of CI), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core) |
+| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from a whole sign-off run of 87c4c87 in a clean clone, whose figures equal those of the CI run), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core) |

@@ -15,7 +15,7 @@ holds the amplitude to the IREF input. A start-up block holds the core until the
 up, releases it with a seed and restarts it if a node runs to a rail. Both cells are
 biased with (4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
 
-At tt and code 4 the oscillator runs at 191.39 kHz with 401.4 nA peak on IO_I and draws 8.6 uA (28.38 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the whole sign-off run of 0f0e25c in CI, which ended OPEN for the top and PASS for the core.
+At tt and code 4 the oscillator runs at 191.39 kHz with 401.4 nA peak on IO_I and draws 8.6 uA (28.38 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the sign-off run of 87c4c87, which ended OPEN for the top and PASS for the core.
 
 ## 2 Block diagram
 
