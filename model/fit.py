@@ -146,7 +146,6 @@ def core(folder, g_1, k_2):
 
 LOSS_TAIL = 300e-9       # tail of the loss-pair sweep in the loop deck
 RECT_PEAK = 157e-9       # rectifier input amplitude in the loop deck
-IREF = 100e-9
 
 
 def loop(folder, temp):

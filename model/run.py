@@ -81,8 +81,9 @@ def simulate(setup, deck, folder, params=None, timeout=3600):
     run = [title,
            f".include {setup.header}",
            f".include {setup.netlist}"]
+    present = defined(setup.netlist)
     run += [f".include {os.path.join(ROOT, 'build', 'netlist', cell + '.spice')}"
-            for cell in SCHEMATIC_CELLS if cell not in defined(setup.netlist)]
+            for cell in SCHEMATIC_CELLS if cell not in present]
     if setup.osdi:
         run += [".control", f"pre_osdi {setup.osdi}", ".endc"]
     run += body
