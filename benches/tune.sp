@@ -1,6 +1,6 @@
 * tune  f0 of the whole oscillator at code 0 and code 15
 * ---------------------------------------------------------------------------
-* tune.sp  range of f0 over the range pins
+* tune.sp  range of f0 and settling at the range pins
 * ---------------------------------------------------------------------------
 
 .include harness.spice
@@ -12,25 +12,29 @@
 .options method=gear reltol=1e-4
 
 .control
-save v(io_i) v(vmid0)
+save v(io_i) v(io_q) v(vmid0)
 set wr_singlescale
 set wr_vecnames
 
 * code 0
 * The first step follows tstep; at 100n the extracted core at ff_hot stopped
 * on node vdd 1 ns into the run, so code 0 keeps the 50n of the osc deck.
+* The run is 2.1 ms long so that 150 cycles of settling and the settled
+* window after them fit at 92.6 kHz (ss_cold).
 alterparam code=0
 reset
-tran 50n 1.2m 0 50n uic
+tran 50n 2.1m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
-wrdata tune_lo.dat iout_i
+let iout_q = (v(io_q) - v(vmid0))/1k
+wrdata tune_lo.dat iout_i iout_q
 
 * code 15
 alterparam code=15
 reset
 tran 25n 0.8m 0 25n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
-wrdata tune_hi.dat iout_i
+let iout_q = (v(io_q) - v(vmid0))/1k
+wrdata tune_hi.dat iout_i iout_q
 .endc
 
 .end

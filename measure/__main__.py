@@ -31,7 +31,10 @@ def parser():
     osc.add_argument("--vmid", type=float, default=1.65,
                      help="mid-supply reference of node a in V")
 
-    commands.add_parser("tune", parents=[common])
+    tune = commands.add_parser("tune", parents=[common])
+    tune.add_argument("--t-start", type=float, default=10e-6,
+                      help="end of the supply ramp in s")
+
     commands.add_parser("drift", parents=[common])
 
     agc = commands.add_parser("agc", parents=[common])
@@ -50,6 +53,8 @@ def figures(args):
         raise MeasureError("no data directory, set SIGNOFF_DIR or give --dir")
     if args.bench == "osc":
         results = benches.osc(directory, args.t_start, args.vmid)
+    elif args.bench == "tune":
+        results = benches.tune(directory, args.t_start)
     elif args.bench == "agc":
         results = benches.agc(directory, args.t_step)
     elif args.bench == "recovery":

@@ -4,12 +4,13 @@
 
 import math
 import os
+from typing import NamedTuple
 
 import numpy as np
 
 from .waves import MeasureError, NoOscillation, mean_over, read
-from .sine import (CYCLES, amplitude, crossings, cycle_amplitudes, overshoot,
-                   quadrature_error, settling, thd, window)
+from .sine import (CYCLES, Window, amplitude, crossings, cycle_amplitudes,
+                   overshoot, quadrature_error, settling, thd, window)
 
 CURRENT_FLOOR     = 1e-9    # A, smallest output swing taken as oscillation
 RECOVERY_BAND     = 10.0    # %, allowed amplitude error after a disturbance
@@ -36,29 +37,49 @@ def load(directory, name, columns):
 # free-running oscillator
 # ---------------------------------------------------------------------------
 
-def osc(directory, t_start=10e-6, vmid=1.65):
-    waves = load(directory, "osc.dat", ["iout_i", "iout_q", "idd", "v_a", "v_cint"])
-    t = waves["time"]
-    i, q = waves["iout_i"], waves["iout_q"]
+class Outputs(NamedTuple):
+    """Settled and start-up figures of IO_I and IO_Q from one run."""
+    win: Window
+    win_q: Window
+    quadrature_deg: float
+    ipk_i: float
+    ipk_q: float
+    thd_i: float
+    settle_cycles: float
+    peak_over_final: float
 
+
+def outputs(t, i, q, t_start):
     win = window(t, i, CURRENT_FLOOR)
     win_q = window(t, q, CURRENT_FLOOR)
     settle_cycles, peak_over_final = settling(t, i, win, t_start)
+    return Outputs(win, win_q,
+                   quadrature_error(t, i, q, win),
+                   amplitude(t, i, win),
+                   amplitude(t, q, win_q),
+                   thd(t, i, win),
+                   settle_cycles, peak_over_final)
+
+
+def osc(directory, t_start=10e-6, vmid=1.65):
+    waves = load(directory, "osc.dat", ["iout_i", "iout_q", "idd", "v_a", "v_cint"])
+    t = waves["time"]
+    run = outputs(t, waves["iout_i"], waves["iout_q"], t_start)
     node_a = np.abs(waves["v_a"][t >= t_start] - vmid)
 
     return [
-        ("f0_khz",          win.f0 / 1e3),
-        ("quad_err_deg",    quadrature_error(t, i, q, win)),
-        ("ipk_i_na",        amplitude(t, i, win) * 1e9),
-        ("ipk_q_na",        amplitude(t, q, win_q) * 1e9),
-        ("thd_i_pct",       thd(t, i, win) * 100),
-        ("settle_cycles",   settle_cycles),
-        ("idd_ua",          mean_over(t, waves["idd"], win.start, win.stop) * 1e6),
-        ("peak_over_final", peak_over_final),
+        ("f0_khz",          run.win.f0 / 1e3),
+        ("quad_err_deg",    run.quadrature_deg),
+        ("ipk_i_na",        run.ipk_i * 1e9),
+        ("ipk_q_na",        run.ipk_q * 1e9),
+        ("thd_i_pct",       run.thd_i * 100),
+        ("settle_cycles",   run.settle_cycles),
+        ("idd_ua",          mean_over(t, waves["idd"], run.win.start, run.win.stop) * 1e6),
+        ("peak_over_final", run.peak_over_final),
         ("node_a_max_mv",   float(np.max(node_a)) * 1e3),
-        ("dc_i_na",         win.dc * 1e9),
-        ("dc_q_na",         win_q.dc * 1e9),
-        ("cint_v",          mean_over(t, waves["v_cint"], win.start, win.stop)),
+        ("dc_i_na",         run.win.dc * 1e9),
+        ("dc_q_na",         run.win_q.dc * 1e9),
+        ("cint_v",          mean_over(t, waves["v_cint"], run.win.start, run.win.stop)),
     ]
 
 
@@ -76,20 +97,32 @@ def f0_of(directory, name):
     return windowed_iout(directory, name)[2].f0
 
 
-def f0_and_amplitude(directory, name):
-    t, i, win = windowed_iout(directory, name)
-    return win.f0, amplitude(t, i, win)
+def tune_run(directory, name, t_start):
+    waves = load(directory, name, ["iout_i", "iout_q"])
+    return outputs(waves["time"], waves["iout_i"], waves["iout_q"], t_start)
 
 
-def tune(directory):
-    low, ipk_low = f0_and_amplitude(directory, "tune_lo.dat")
-    high, ipk_high = f0_and_amplitude(directory, "tune_hi.dat")
+def tune(directory, t_start=10e-6):
+    low = tune_run(directory, "tune_lo.dat", t_start)
+    high = tune_run(directory, "tune_hi.dat", t_start)
     return [
-        ("f0_lo_khz",  low / 1e3),
-        ("f0_hi_khz",  high / 1e3),
-        ("f0_ratio",   high / low),
-        ("ipk_lo_na",  ipk_low * 1e9),
-        ("ipk_hi_na",  ipk_high * 1e9),
+        ("f0_lo_khz",        low.win.f0 / 1e3),
+        ("f0_hi_khz",        high.win.f0 / 1e3),
+        ("f0_ratio",         high.win.f0 / low.win.f0),
+        ("ipk_lo_na",        low.ipk_i * 1e9),
+        ("ipk_hi_na",        high.ipk_i * 1e9),
+        ("quad_lo_deg",      low.quadrature_deg),
+        ("quad_hi_deg",      high.quadrature_deg),
+        ("thd_lo_pct",       low.thd_i * 100),
+        ("thd_hi_pct",       high.thd_i * 100),
+        ("settle_lo_cycles", low.settle_cycles),
+        ("settle_hi_cycles", high.settle_cycles),
+        ("peak_lo",          low.peak_over_final),
+        ("peak_hi",          high.peak_over_final),
+        ("ipk_q_lo_na",      low.ipk_q * 1e9),
+        ("ipk_q_hi_na",      high.ipk_q * 1e9),
+        ("dc_i_lo_na",       low.win.dc * 1e9),
+        ("dc_i_hi_na",       high.win.dc * 1e9),
     ]
 
 

@@ -13,7 +13,7 @@ import pytest
 
 from measure import MeasureError, read
 from measure.__main__ import main
-from measure.benches import worst
+from measure.benches import tune, worst
 from measure.sine import (amplitude, cycle_amplitudes, frequency, overshoot,
                           phase_deg, quadrature_error, rising_crossings,
                           settling, thd, window, wrap_deg)
@@ -328,25 +328,12 @@ def test_cli_osc(tmp_path):
     assert figures["cint_v"] == pytest.approx(0.9, abs=1e-3)
 
 
-def test_cli_tune_and_drift(tmp_path, capsys):
-    for name, f0, peak in [("tune_lo.dat", 150e3, 350e-9),
-                           ("tune_hi.dat", 250e3, 450e-9),
-                           ("drift_cold.dat", 197e3, 400e-9),
-                           ("drift_room.dat", 200e3, 400e-9),
-                           ("drift_hot.dat", 201e3, 400e-9)]:
+def test_cli_drift(tmp_path, capsys):
+    for name, f0 in [("drift_cold.dat", 197e3), ("drift_room.dat", 200e3),
+                     ("drift_hot.dat", 201e3)]:
         t = time_grid(f0, 30)
         write_dat(tmp_path / name, t,
-                  {"iout_i": peak * np.sin(2 * np.pi * f0 * t)})
-
-    assert main(["tune", "--dir", str(tmp_path)]) == 0
-    figures = parse_figures(capsys.readouterr().out)
-    assert list(figures) == ["f0_lo_khz", "f0_hi_khz", "f0_ratio",
-                             "ipk_lo_na", "ipk_hi_na"]
-    assert figures["f0_lo_khz"] == pytest.approx(150.0, rel=1e-5)
-    assert figures["f0_hi_khz"] == pytest.approx(250.0, rel=1e-5)
-    assert figures["f0_ratio"] == pytest.approx(5 / 3, rel=1e-5)
-    assert figures["ipk_lo_na"] == pytest.approx(350.0, rel=2e-3)
-    assert figures["ipk_hi_na"] == pytest.approx(450.0, rel=2e-3)
+                  {"iout_i": 400e-9 * np.sin(2 * np.pi * f0 * t)})
 
     assert main(["drift", "--dir", str(tmp_path)]) == 0
     figures = parse_figures(capsys.readouterr().out)
@@ -355,6 +342,153 @@ def test_cli_tune_and_drift(tmp_path, capsys):
     assert figures["f0_cold_khz"] == pytest.approx(197.0, rel=1e-5)
     assert figures["f0_hot_khz"] == pytest.approx(201.0, rel=1e-5)
     assert figures["f0_drift_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# tune bench at codes 0 and 15
+# ---------------------------------------------------------------------------
+
+TUNE_START = 10e-6
+
+# Code 0 settles as in the osc case. Code 15 bursts to 2.8 times its final
+# amplitude and decays with 8 cycles, so cycle 32 is still 10.2 % high and
+# cycle 33 is 9.0 % high.
+TUNE_CASES = {
+    "lo": {"file": "tune_lo.dat", "f0": 97e3, "cycles": 70, "seed": 13,
+           "fundamental": 380e-9, "harmonics": {3: (0.02, 0.0)},
+           "ipk_q": 395e-9, "dc": 30e-9, "dc_q": -20e-9, "lead": 91.5,
+           "peak": 1.25, "decay": 2.0, "settled": 11},
+    "hi": {"file": "tune_hi.dat", "f0": 368.6e3, "cycles": 120, "seed": 14,
+           "fundamental": 440e-9, "harmonics": {2: (0.01, 0.3), 3: (0.005, 1.2)},
+           "ipk_q": 425e-9, "dc": -12e-9, "dc_q": 8e-9, "lead": 89.3,
+           "peak": 2.8, "decay": 8.0, "settled": 33},
+}
+
+TUNE_FIGURES = ["f0_lo_khz", "f0_hi_khz", "f0_ratio", "ipk_lo_na", "ipk_hi_na",
+                "quad_lo_deg", "quad_hi_deg", "thd_lo_pct", "thd_hi_pct",
+                "settle_lo_cycles", "settle_hi_cycles", "peak_lo", "peak_hi",
+                "ipk_q_lo_na", "ipk_q_hi_na", "dc_i_lo_na", "dc_i_hi_na"]
+
+
+def startup_envelope(count, peak, decay):
+    """Growth by 1.6 per cycle for 9 cycles, then decay from peak to 1."""
+    k = np.arange(count)
+    return np.where(k < 9, 0.02 * 1.6 ** k,
+                    1.0 + (peak - 1.0) * np.exp(-(k - 9) / decay))
+
+
+def harmonic_shape(angle, harmonics):
+    shape = np.sin(angle)
+    for order, (level, phase) in harmonics.items():
+        shape = shape + level * np.sin(order * angle + phase)
+    return shape
+
+
+def tune_record(case):
+    f0, cycles = case["f0"], case["cycles"]
+    t = time_grid(f0, cycles, seed=case["seed"])
+    angle = 2 * np.pi * f0 * t
+    index = np.minimum((t * f0).astype(int), cycles - 1)
+    envelope = startup_envelope(cycles, case["peak"], case["decay"])[index]
+    i = case["dc"] + case["fundamental"] * envelope * harmonic_shape(angle, case["harmonics"])
+    q = case["dc_q"] + case["ipk_q"] * envelope * np.sin(angle + math.radians(case["lead"]))
+    return t, {"iout_i": i, "iout_q": q}
+
+
+def write_tune(directory, swap=False):
+    for case in TUNE_CASES.values():
+        t, columns = tune_record(case)
+        if swap:
+            columns = {"iout_i": columns["iout_q"], "iout_q": columns["iout_i"]}
+        write_dat(directory / case["file"], t, columns)
+
+
+def run_tune(directory, capsys):
+    assert main(["tune", "--dir", str(directory)]) == 0
+    return parse_figures(capsys.readouterr().out)
+
+
+def test_cli_tune_names_and_ratio(tmp_path, capsys):
+    write_tune(tmp_path)
+    figures = run_tune(tmp_path, capsys)
+    assert list(figures) == TUNE_FIGURES
+    assert figures["f0_ratio"] == pytest.approx(3.8, rel=1e-5)
+
+
+@pytest.mark.parametrize("code", ["lo", "hi"])
+def test_cli_tune_known_answers(tmp_path, capsys, code):
+    case = TUNE_CASES[code]
+    write_tune(tmp_path)
+    figures = run_tune(tmp_path, capsys)
+
+    shape = harmonic_shape(np.linspace(0, 2 * np.pi, 100001), case["harmonics"])
+    ipk = case["fundamental"] * np.ptp(shape) / 2
+    thd_pct = 100 * math.hypot(*(level for level, _ in case["harmonics"].values()))
+
+    # the harmonics move the rising crossing of IO_I away from the cycle start
+    angle = np.linspace(-0.1, 0.1, 2001)
+    shift = np.interp(0.0, harmonic_shape(angle, case["harmonics"]), angle) / (2 * np.pi)
+    settle = case["settled"] + shift - TUNE_START * case["f0"]
+
+    assert figures[f"f0_{code}_khz"] == pytest.approx(case["f0"] / 1e3, rel=1e-5)
+    assert figures[f"ipk_{code}_na"] == pytest.approx(ipk * 1e9, rel=1e-3)
+    assert figures[f"quad_{code}_deg"] == pytest.approx(case["lead"] - 90, abs=0.01)
+    assert figures[f"thd_{code}_pct"] == pytest.approx(thd_pct, abs=1e-3)
+    assert figures[f"settle_{code}_cycles"] == pytest.approx(settle, abs=1e-3)
+    assert figures[f"peak_{code}"] == pytest.approx(case["peak"], rel=1e-3)
+    assert figures[f"ipk_q_{code}_na"] == pytest.approx(case["ipk_q"] * 1e9, rel=1e-3)
+    assert figures[f"dc_i_{code}_na"] == pytest.approx(case["dc"] * 1e9, abs=0.1)
+
+
+def test_cli_tune_swapped_pair_flips_quadrature(tmp_path, capsys):
+    write_tune(tmp_path)
+    forward = run_tune(tmp_path, capsys)
+    write_tune(tmp_path, swap=True)
+    swapped = run_tune(tmp_path, capsys)
+    for code in TUNE_CASES:
+        lead = forward[f"quad_{code}_deg"] + 90
+        assert lead > 0
+        assert swapped[f"quad_{code}_deg"] + 90 == pytest.approx(-lead, abs=0.01)
+
+
+def test_tune_rejects_missing_q(tmp_path):
+    write_tune(tmp_path)
+    t, columns = tune_record(TUNE_CASES["hi"])
+    write_dat(tmp_path / "tune_hi.dat", t, {"iout_i": columns["iout_i"]})
+    with pytest.raises(MeasureError, match="missing column iout_q"):
+        tune(tmp_path)
+
+    result = run_cli("tune", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "iout_q" in result.stderr
+
+
+@pytest.mark.parametrize("cycles, message", [
+    (30, "not settled"),
+    (15, "rising crossings"),
+])
+def test_tune_rejects_truncated_record(tmp_path, cycles, message):
+    # the code 15 burst is still decaying 30 cycles into the record
+    write_tune(tmp_path)
+    case = TUNE_CASES["hi"]
+    t, columns = tune_record(case)
+    kept = t <= cycles / case["f0"]
+    write_dat(tmp_path / case["file"], t[kept],
+              {name: values[kept] for name, values in columns.items()})
+    with pytest.raises(MeasureError, match=message):
+        tune(tmp_path)
+
+
+def test_tune_rejects_record_cut_in_a_row(tmp_path):
+    # cut inside the IO_I field, so the last row holds two fields of three
+    write_tune(tmp_path)
+    path = tmp_path / TUNE_CASES["lo"]["file"]
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    path.write_text("\n".join(lines[:middle] + [lines[middle][:30]]) + "\n")
+    with pytest.raises(MeasureError, match="fields"):
+        tune(tmp_path)
 
 
 @pytest.mark.parametrize("before, peak, final, expected", [
@@ -415,7 +549,7 @@ def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
 
 
 def test_cli_fails_on_bad_input(tmp_path):
-    garbled = (CASES / "garbled_field.dat").read_bytes()
+    garbled = (CASES / "garbled_pair.dat").read_bytes()
     (tmp_path / "tune_lo.dat").write_bytes(garbled)
     (tmp_path / "tune_hi.dat").write_bytes(garbled)
     result = run_cli("tune", directory=tmp_path)
