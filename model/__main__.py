@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import csv
 import json
+import math
 import os
 import subprocess
 import sys
@@ -22,17 +23,52 @@ VERILOG_A = os.path.join(ROOT, "model", "thaquadexciter.va")
 
 
 # ---------------------------------------------------------------------------
+# Steps that may fail
+# ---------------------------------------------------------------------------
+
+class Log:
+    """What could not be simulated or measured in one run of the bench."""
+
+    def __init__(self):
+        self.misses = []
+        self.failed = False
+
+    def attempt(self, label, step, *args):
+        try:
+            return step(*args)
+        except SimulationError as error:
+            self.failed = True
+            self.misses.append(f"{label}: {error}")
+        except (fit.FitError, MeasureError) as error:
+            self.misses.append(f"{label}: {error}")
+        return None
+
+
+# ---------------------------------------------------------------------------
 # Block benches and fits at one code
 # ---------------------------------------------------------------------------
 
-def characterise(setup, folder, code):
+def characterise(setup, folder, code, log):
     params = {"code": code}
-    cells = fit.cells(simulate(setup, "model_cells.sp", os.path.join(folder, "cells"), params))
-    core = fit.core(simulate(setup, "model_core.sp", os.path.join(folder, "core"), params),
-                    cells["g_1_dc"], cells["k_2_dc"])
-    loop = fit.loop(simulate(setup, "model_loop.sp", os.path.join(folder, "loop"), params),
-                    setup.temp)
-    return {**cells, **core, **loop}
+    parameters = {}
+
+    def cells():
+        return fit.cells(simulate(setup, "model_cells.sp", os.path.join(folder, "cells"), params))
+
+    def core(g_1, k_2):
+        return fit.core(simulate(setup, "model_core.sp", os.path.join(folder, "core"), params),
+                        g_1, k_2)
+
+    def loop():
+        return fit.loop(simulate(setup, "model_loop.sp", os.path.join(folder, "loop"), params),
+                        setup.temp)
+
+    parameters.update(log.attempt(f"cells at code {code}", cells) or {})
+    if "k_2" in parameters:
+        parameters.update(log.attempt(f"core at code {code}", core,
+                                      parameters["g_1"], parameters["k_2"]) or {})
+    parameters.update(log.attempt(f"loop at code {code}", loop) or {})
+    return parameters
 
 
 def run_model(setup, folder, parameters):
@@ -58,17 +94,73 @@ def compile_model(folder):
     return target
 
 
-def model_side(setup, folder):
-    fits = {code: characterise(setup, os.path.join(folder, f"code{code}"), code)
+def model_side(setup, folder, log):
+    fits = {code: characterise(setup, os.path.join(folder, f"code{code}"), code, log)
             for code in BENCH_CODES}
     with open(os.path.join(folder, "fits.json"), "w") as target:
         json.dump(fits, target, indent=1, default=float)
 
+    incomplete = [code for code in BENCH_CODES
+                  if not set(card.MODEL_PARAMETERS) <= set(fits[code])]
+    if incomplete:
+        log.misses.append(f"model not run: no full fit at code "
+                          f"{', '.join(str(code) for code in incomplete)}")
+        return fits, {}
+
     results = {}
     for code in ALL_CODES:
         parameters = fits[code] if code in fits else card.interpolate(fits, code)
-        results[code] = run_model(setup, os.path.join(folder, f"model{code}"), parameters)
+        result = log.attempt(f"model at code {code}", run_model, setup,
+                             os.path.join(folder, f"model{code}"), parameters)
+        if result is not None:
+            results[code] = result
     return fits, results
+
+
+# ---------------------------------------------------------------------------
+# Figures of the bench
+# ---------------------------------------------------------------------------
+
+def figures(nominal, model, transistors):
+    """Measured figures and the names of those that could not be measured.
+    model and transistors map a code to its f0 and peak output current."""
+
+    def error(code):
+        return (model[code][0] / transistors[code][0] - 1) * 100
+
+    recipes = [
+        ("f0_err_pct",         lambda: error(4)),
+        ("f0_err_lo_pct",      lambda: error(0)),
+        ("f0_err_hi_pct",      lambda: error(15)),
+        ("f0_model_khz",       lambda: model[4][0] / 1e3),
+        ("f0_transistor_khz",  lambda: transistors[4][0] / 1e3),
+        ("f0_model_lo_khz",    lambda: model[0][0] / 1e3),
+        ("f0_model_hi_khz",    lambda: model[15][0] / 1e3),
+        ("ipk_model_na",       lambda: model[4][1] * 1e9),
+        ("rx1_kohm",           lambda: 1e-3 / nominal["g_1"]),
+        ("rx2_kohm",           lambda: 1e-3 / nominal["g_2"]),
+        ("k",                  lambda: nominal["k"]),
+        ("k_2",                lambda: nominal["k_2"]),
+        ("k_i",                lambda: nominal["k_i"]),
+        ("k_q",                lambda: nominal["k_q"]),
+        ("k_r",                lambda: nominal["k_r"]),
+        ("c_a_pf",             lambda: nominal["c_a"] * 1e12),
+        ("c_b_pf",             lambda: nominal["c_b"] * 1e12),
+        ("tau_k_ns",           lambda: nominal["tau_k"] * 1e9),
+        ("tau_2_ns",           lambda: nominal["tau_2"] * 1e9),
+    ]
+
+    measured, missing = [], []
+    for name, recipe in recipes:
+        try:
+            value = float(recipe())
+        except (KeyError, ZeroDivisionError):
+            value = math.nan
+        if math.isfinite(value):
+            measured.append((name, value))
+        else:
+            missing.append(name)
+    return measured, missing
 
 
 # ---------------------------------------------------------------------------
@@ -79,53 +171,44 @@ def bench():
     setup = Setup.from_environment()
     folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
     setup.osdi = compile_model(folder)
+    log = Log()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(BENCH_CODES) + 1) as pool:
-        transistors = {code: pool.submit(run_transistors, setup,
+    # MODEL_BENCH_JOBS caps the ngspice runs in flight on a shared machine
+    jobs = int(os.environ.get("MODEL_BENCH_JOBS", len(BENCH_CODES) + 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        transistors = {code: pool.submit(log.attempt, f"transistors at code {code}",
+                                         run_transistors, setup,
                                          os.path.join(folder, f"tran{code}"), code)
                        for code in BENCH_CODES}
-        model = pool.submit(model_side, setup, folder)
+        model = pool.submit(model_side, setup, folder, log)
         fits, results = model.result()
         measured = {code: job.result() for code, job in transistors.items()}
+        measured = {code: value for code, value in measured.items() if value is not None}
 
     with open(os.path.join(folder, "sweep.csv"), "w", newline="") as target:
         writer = csv.writer(target)
         writer.writerow(["code", "f0_model_khz", "f0_transistor_khz",
                          "ipk_model_na", "ipk_transistor_na"])
         for code in ALL_CODES:
-            row = [code, f"{results[code][0] / 1e3:.3f}", "", f"{results[code][1] * 1e9:.1f}", ""]
+            row = [code, "", "", "", ""]
+            if code in results:
+                row[1] = f"{results[code][0] / 1e3:.3f}"
+                row[3] = f"{results[code][1] * 1e9:.1f}"
             if code in measured:
                 row[2] = f"{measured[code][0] / 1e3:.3f}"
                 row[4] = f"{measured[code][1] * 1e9:.1f}"
             writer.writerow(row)
 
-    def error(code):
-        return (results[code][0] / measured[code][0] - 1) * 100
-
-    nominal = fits[4]
-    figures = [
-        ("f0_err_pct",         error(4)),
-        ("f0_err_lo_pct",      error(0)),
-        ("f0_err_hi_pct",      error(15)),
-        ("f0_model_khz",       results[4][0] / 1e3),
-        ("f0_transistor_khz",  measured[4][0] / 1e3),
-        ("f0_model_lo_khz",    results[0][0] / 1e3),
-        ("f0_model_hi_khz",    results[15][0] / 1e3),
-        ("ipk_model_na",       results[4][1] * 1e9),
-        ("rx1_kohm",           1e-3 / nominal["g_1"]),
-        ("rx2_kohm",           1e-3 / nominal["g_2"]),
-        ("k",                  nominal["k"]),
-        ("k_2",                nominal["k_2"]),
-        ("k_i",                nominal["k_i"]),
-        ("k_q",                nominal["k_q"]),
-        ("k_r",                nominal["k_r"]),
-        ("c_a_pf",             nominal["c_a"] * 1e12),
-        ("c_b_pf",             nominal["c_b"] * 1e12),
-        ("tau_k_ns",           nominal["tau_k"] * 1e9),
-        ("tau_2_ns",           nominal["tau_2"] * 1e9),
-    ]
-    for name, value in figures:
+    # A figure that cannot be measured is left out, so its row fails as
+    # unread while the fits still reach theirs. Exit 1 only on a failed run.
+    values, missing = figures(fits[4], results, measured)
+    for name, value in values:
         print(f"{name} = {value:.6g}")
+    for line in log.misses:
+        print(f"model: {line}", file=sys.stderr)
+    if missing:
+        print(f"model: not measured: {', '.join(missing)}", file=sys.stderr)
+    return 1 if log.failed else 0
 
 
 # ---------------------------------------------------------------------------
@@ -143,6 +226,8 @@ def table(runs, stem):
             raise MeasureError(f"{path} is missing: run the model bench at {corner}")
         with open(path, newline="") as source:
             for row in csv.DictReader(source):
+                if not row["f0_model_khz"]:
+                    raise MeasureError(f"{path}: no model f0 at code {row['code']}")
                 rows.append({"corner": corner, "code": int(row["code"]),
                              "f0_model_khz": row["f0_model_khz"],
                              "f0_transistor_khz": row["f0_transistor_khz"]})
@@ -186,9 +271,8 @@ def main(argv=None):
 
     try:
         if args.command == "bench":
-            bench()
-        else:
-            table(args.runs, args.stem)
+            return bench()
+        table(args.runs, args.stem)
     except (SimulationError, fit.FitError, MeasureError, ValueError,
             subprocess.SubprocessError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

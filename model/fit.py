@@ -80,10 +80,10 @@ def cells(folder):
     (v_s,), _ = curve_fit(model, v, current, p0=[0.05])
 
     return {
-        "g_1_dc":  g_1,
+        "g_1":     g_1,
         "v_s":     float(abs(v_s)),
         "k_dc":    slope_at_zero(v, data["az2n"]) / g_1,
-        "k_2_dc":  slope_at_zero(v, data["bz1n"]) / slope_at_zero(v, data["bx1"]),
+        "k_2":     slope_at_zero(v, data["bz1n"]) / slope_at_zero(v, data["bx1"]),
         "k_r":     slope_at_zero(v, data["bzr"]) / g_x2,
     }
 
@@ -127,11 +127,9 @@ def core(folder, g_1, k_2):
         "g_a":   y_aa.real - g_1,
         "c_b":   node_b.imag / w0,
         "g_b":   node_b.real,
-        "g_1":   g_1,
         "k":     k_g_1 / g_1,
         "tau_k": tau_k,
         "g_2":   g_2,
-        "k_2":   k_2,
         "tau_2": tau_2,
         "k_i":   i_gain / g_2,
         "tau_i": tau_i,

@@ -7,7 +7,10 @@ import math
 import numpy as np
 import pytest
 
+from measure.waves import MeasureError
 from model import card, fit
+from model.__main__ import Log, figures, table
+from model.run import SimulationError
 
 
 def test_single_pole_known_answer():
@@ -79,3 +82,71 @@ def test_table_rejects_missing_and_garbled(tmp_path):
     (tmp_path / "cells.dat").write_text("vsweep ax2\n0 1\n1 nan\n2 3\n")
     with pytest.raises(fit.FitError):
         fit.table(str(tmp_path), "cells.dat")
+
+
+# ---------------------------------------------------------------------------
+# Figures of the bench
+# ---------------------------------------------------------------------------
+
+NOMINAL = {"g_1": 20e-6, "g_2": 12.5e-6, "k": 0.6, "k_2": 2.26, "k_i": 5.0, "k_q": 6.0,
+           "k_r": 2.0, "c_a": 16.5e-12, "c_b": 10.5e-12, "tau_k": 65e-9, "tau_2": 140e-9}
+
+
+def test_figures_known_answer():
+    model = {0: (101e3, 400e-9), 4: (198e3, 410e-9), 15: (309e3, 420e-9)}
+    transistors = {0: (100e3, 1e-9), 4: (200e3, 1e-9), 15: (300e3, 1e-9)}
+    measured, missing = figures(NOMINAL, model, transistors)
+    values = dict(measured)
+    assert missing == []
+    assert values["f0_err_lo_pct"] == pytest.approx(1.0)
+    assert values["f0_err_pct"] == pytest.approx(-1.0)
+    assert values["f0_err_hi_pct"] == pytest.approx(3.0)
+    assert values["rx1_kohm"] == pytest.approx(50.0)
+    assert values["k_2"] == pytest.approx(2.26)
+
+
+def test_figures_keep_the_fits_when_an_oscillator_dies():
+    # k2 at 1.0: neither the model nor the transistors oscillate
+    measured, missing = figures({**NOMINAL, "k_2": 1.0}, {}, {})
+    values = dict(measured)
+    assert values["k_2"] == pytest.approx(1.0)
+    assert "f0_err_pct" in missing and "f0_err_lo_pct" in missing
+    assert "f0_err_hi_pct" in missing and "f0_transistor_khz" in missing
+    assert not any(name.startswith("f0_err") for name in values)
+
+
+def test_figures_reject_garbled_results():
+    model = {0: (101e3, 400e-9), 4: (198e3, 410e-9), 15: (309e3, math.nan)}
+    transistors = {0: (0.0, 1e-9), 4: (math.nan, 1e-9), 15: (300e3, 1e-9)}
+    partial = {name: value for name, value in NOMINAL.items() if name != "c_a"}
+    measured, missing = figures(partial, model, transistors)
+    values = dict(measured)
+    assert {"f0_err_pct", "f0_err_lo_pct", "f0_transistor_khz", "c_a_pf"} <= set(missing)
+    assert values["f0_err_hi_pct"] == pytest.approx(3.0)
+    assert "ipk_model_na" in values
+
+
+def test_log_fails_the_run_only_on_a_simulation():
+    log = Log()
+
+    def raising(error):
+        raise error
+
+    assert log.attempt("fit", raising, fit.FitError("no root")) is None
+    assert log.attempt("measure", raising, MeasureError("no oscillation")) is None
+    assert not log.failed
+    assert log.attempt("deck", raising, SimulationError("ngspice")) is None
+    assert log.failed
+    assert len(log.misses) == 3
+    with pytest.raises(KeyError):
+        log.attempt("bug", raising, KeyError("k_2"))
+
+
+def test_table_rejects_a_code_without_model_f0(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    rows = ["code,f0_model_khz,f0_transistor_khz,ipk_model_na,ipk_transistor_na"]
+    rows += [f"{code},{'' if code == 4 else 200.0},,400.0," for code in range(16)]
+    (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="code 4"):
+        table(str(tmp_path), str(tmp_path / "sweep"))
