@@ -97,6 +97,11 @@ def f0_of(directory, name):
     return windowed_iout(directory, name)[2].f0
 
 
+def f0_and_amplitude(directory, name):
+    t, i, win = windowed_iout(directory, name)
+    return win.f0, amplitude(t, i, win)
+
+
 def tune_run(directory, name, t_start):
     waves = load(directory, name, ["iout_i", "iout_q"])
     return outputs(waves["time"], waves["iout_i"], waves["iout_q"], t_start)

@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 from measure.benches import f0_and_amplitude
-from measure.waves import MeasureError
+from measure.waves import MeasureError, NoOscillation
 
 from . import card, fit
 from .run import ROOT, Setup, SimulationError, simulate
@@ -20,6 +20,10 @@ from .run import ROOT, Setup, SimulationError, simulate
 BENCH_CODES = (0, 4, 15)
 ALL_CODES = range(16)
 VERILOG_A = os.path.join(ROOT, "model", "thaquadexciter.va")
+
+# A transistor run under this amplitude is a dying oscillator, whose f0 is
+# not compared with the model.
+LIVE_AMPLITUDE = 100e-9
 
 
 # ---------------------------------------------------------------------------
@@ -82,7 +86,10 @@ def run_model(setup, folder, parameters):
 def run_transistors(setup, folder, code):
     deck = "model_tran_fast.sp" if code >= 8 else "model_tran.sp"
     simulate(setup, deck, folder, {"code": code})
-    return f0_and_amplitude(folder, "tran.dat")
+    f0, amplitude = f0_and_amplitude(folder, "tran.dat")
+    if amplitude < LIVE_AMPLITUDE:
+        raise NoOscillation(f"transistors at code {code} end at {amplitude * 1e9:.3g} nA")
+    return f0, amplitude
 
 
 def compile_model(folder):

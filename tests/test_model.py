@@ -150,3 +150,19 @@ def test_table_rejects_a_code_without_model_f0(tmp_path):
     (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match="code 4"):
         table(str(tmp_path), str(tmp_path / "sweep"))
+
+
+def transistor_run(monkeypatch, amplitude):
+    import model.__main__ as bench
+    monkeypatch.setattr(bench, "simulate", lambda *args: None)
+    monkeypatch.setattr(bench, "f0_and_amplitude", lambda folder, name: (190e3, amplitude))
+    return bench.run_transistors(None, "unused", 4)
+
+
+def test_transistor_run_keeps_a_live_oscillator(monkeypatch):
+    assert transistor_run(monkeypatch, 400e-9) == (190e3, 400e-9)
+
+
+def test_transistor_run_rejects_a_dying_oscillator(monkeypatch):
+    with pytest.raises(MeasureError):
+        transistor_run(monkeypatch, 1e-9)
