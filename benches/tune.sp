@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 
 .include harness.spice
+.include tail_limit.spice
 .param vdd=3.3 vmid=1.65 code=0 iref=100n
 
 * Gear at reltol 1e-4, as in the osc deck: trapezoidal integration rang on
@@ -12,9 +13,12 @@
 .options method=gear reltol=1e-4
 
 .control
-save v(io_i) v(io_q) v(vmid0)
+save v(io_i) v(io_q) v(vmid0) @n.xdut.xamp.xmto.nsg13_hv_nmos[ids] i(vtll)
 set wr_singlescale
 set wr_vecnames
+
+* The loss tail of the oscillator is read at its sink MTO, and the largest
+* tail from the copy of the loop blocks held at their limit.
 
 * code 0
 * The first step follows tstep; at 100n the extracted core at ff_hot stopped
@@ -26,7 +30,9 @@ reset
 tran 50n 2.1m 0 50n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 let iout_q = (v(io_q) - v(vmid0))/1k
-wrdata tune_lo.dat iout_i iout_q
+let itail = @n.xdut.xamp.xmto.nsg13_hv_nmos[ids]
+let itail_max = -i(vtll)
+wrdata tune_lo.dat iout_i iout_q itail itail_max
 
 * code 15
 alterparam code=15
@@ -34,7 +40,9 @@ reset
 tran 25n 0.8m 0 25n uic
 let iout_i = (v(io_i) - v(vmid0))/1k
 let iout_q = (v(io_q) - v(vmid0))/1k
-wrdata tune_hi.dat iout_i iout_q
+let itail = @n.xdut.xamp.xmto.nsg13_hv_nmos[ids]
+let itail_max = -i(vtll)
+wrdata tune_hi.dat iout_i iout_q itail itail_max
 .endc
 
 .end

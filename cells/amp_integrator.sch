@@ -88,10 +88,7 @@ N 1460 520 1520 520 {}
 N 1560 490 1560 400 {}
 N 1560 520 1620 520 {}
 N 1560 550 1560 620 {}
-N 1720 320 1780 320 {}
-N 1820 320 1880 320 {}
-N 1820 350 1820 400 {}
-N 1820 290 1820 200 {}
+N 1820 200 1820 400 {}
 N 1820 200 2080 200 {}
 N 2080 200 2600 200 {}
 N 2600 200 2720 200 {}
@@ -278,7 +275,8 @@ C {devices/ipin.sym} 2200 160 0 0 {name=p3 lab=IB}
 C {devices/ipin.sym} 2200 440 0 0 {name=p4 lab=IFF}
 C {devices/ipin.sym} -200 150 0 0 {name=p5 lab=IRECT}
 C {devices/ipin.sym} -200 450 0 0 {name=p6 lab=IREF}
-C {devices/opin.sym} 2720 200 0 0 {name=p7 lab=TAIL}
+C {devices/opin.sym} 3520 200 0 0 {name=p7 lab=TAIL}
+C {devices/lab_wire.sym} 2720 200 0 0 {name=l64 lab=SUM}
 C {devices/iopin.sym} 400 2680 0 0 {name=p8 lab=CINT}
 C {devices/opin.sym} 800 1160 0 0 {name=p9 lab=ARM}
 C {devices/ipin.sym} 100 1320 0 0 {name=p10 lab=HOLD}
@@ -302,7 +300,7 @@ C {devices/lab_wire.sym} 600 300 0 0 {name=l13 lab=PREF}
 T {PMOS reference for the arm threshold} 500 -30 0 0 0.2 0.2 {}
 
 T {Trim} 1500 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 520 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 520 0 0 {name=MT w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 520 0 0 {name=l34 lab=CINT}
 C {devices/lab_pin.sym} 1620 520 2 0 {name=l36 lab=VSS}
 T {weak inversion, about 3 uS at 100 nA} 1540 670 0 0 0.2 0.2 {}
@@ -315,11 +313,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 280 520 0 1 {name=MP2 w=4u l=32u ng=1 m=1 model=s
 C {devices/lab_pin.sym} 200 520 0 0 {name=l44 lab=VSS}
 C {devices/lab_wire.sym} 340 300 0 0 {name=l41 lab=PF}
 T {10 nA diode, 0.3 uS} 240 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 1300 0 0 {name=CP model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 1300 0 0 {name=CP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 1200 0 0 {name=l45 lab=PF}
 C {devices/lab_pin.sym} -200 1420 0 0 {name=l46 lab=VSS}
 T {0.94 pF, pole near 50 kHz} -20 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 520 0 0 {name=MP3 w=40u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 520 0 0 {name=MP3 w=10u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 520 0 0 {name=l48 lab=PF}
 C {devices/lab_pin.sym} 2140 520 2 0 {name=l50 lab=VSS}
 T {Kp = 2, crossover near f0/17; at Kp = 1 the loop wandered at code 15, where MT gives five times the integral gain of code 4} 2040 710 0 0 0.2 0.2 {}
@@ -335,16 +333,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1060 520 0 1 {name=MF3 w=0.5u l=2u ng=1 m=1 model
 C {devices/lab_pin.sym} 980 520 0 0 {name=l62 lab=VSS}
 C {devices/lab_wire.sym} 1120 440 0 0 {name=l59 lab=FA}
 T {conducts only above threshold, short L for a fast node} 1020 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=MF4 w=10u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=MF4 w=2.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1360 520 2 0 {name=l66 lab=VSS}
-C {devices/lab_wire.sym} 1300 400 0 0 {name=l63 lab=TAILS}
+C {devices/lab_wire.sym} 1300 400 0 0 {name=l63 lab=SUM}
 T {gain 20 on the excess over 2 x IREF} 1280 650 0 0 0.2 0.2 {}
 
 T {Offset source for a two-sided trim} 2300 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2360 80 0 1 {name=MO1 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 80 0 0 {name=l70 lab=VDD}
 T {60 nA PTAT in} 2300 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 80 0 0 {name=MO2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 80 0 0 {name=MO2 w=1.67u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 80 2 0 {name=l74 lab=VDD}
 T {0.3 Ib offset, lets the trim run under the feed-forward} 2560 -50 0 0 0.2 0.2 {}
 
@@ -352,7 +350,7 @@ T {PTAT feed-forward} 2300 -210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2360 520 0 1 {name=MFF w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 520 0 0 {name=l78 lab=VSS}
 T {25 nA PTAT in} 2300 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 520 0 0 {name=MFO w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 520 0 0 {name=MFO w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2660 520 2 0 {name=l82 lab=VSS}
 T {1:1} 2560 670 0 0 0.2 0.2 {}
 
@@ -373,11 +371,6 @@ C {devices/lab_pin.sym} 1060 1320 2 0 {name=l323 lab=VSS}
 C {devices/lab_wire.sym} 1000 1100 0 0 {name=l320 lab=ARMN}
 T {inverter} 1110 1325 0 0 0.2 0.2 {}
 
-T {Limit of 4 Ib on the trim and fast-attack sinks. With the proportional sink beside it, the tail stays under the DC-stability bound of the core up to five times the settled amplitude} 1500 -290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 320 0 0 {name=MLIM w=64u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 320 0 0 {name=l401 lab=IFF}
-C {devices/lab_pin.sym} 1880 320 2 0 {name=l403 lab=VSS}
-T {32 x IFF = 4 Ib on the trim and fast attack} 1780 690 0 0 0.2 0.2 {}
 
 T {Integral path, 1/100 copies as ten units in series, so short-channel effects match the diodes} -200 1580 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 100 1620 0 0 {name=l901a lab=VDD}
@@ -472,7 +465,64 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 440 1320 0 0 {name=MWF w=1u l=32u ng=1 m=1 model=
 C {devices/lab_pin.sym} 520 1320 2 0 {name=lx12544 lab=VSS}
 T {0.25 of MP2: 3 nA at the target, 130 nA in the rail-to-rail state, against the 25 nA that charges the timer} 440 1470 0 0 0.2 0.2 {}
 T {Both 1/100 copies feed C_int directly; before the arm, the clamp of startup holds C_int on its start-level diode, which takes their 1 nA, so no node floats to a rail and nothing steps C_int at the arm} 460 2740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2060 80 0 0 {name=MOQ w=28u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 80 0 0 {name=MOQ w=7u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 80 0 0 {name=lx73971 lab=PREF}
 C {devices/lab_pin.sym} 2140 80 2 0 {name=lx43147 lab=VDD}
 T {0.7 IREF into the tail: cancels most of the settled proportional current, which follows IREF and not the bias, so the trim scales with the code; a full copy rang the loop on an IREF step} 2040 -70 0 0 0.2 0.2 {}
+T {Summing diode and the tail limit} 2900 -170 0 0 0.3 0.3 {}
+T {Every sink and source of the loop meets in MS at a quarter of the tail; one copy into a series limit, mirrored 1:4 into the tail, bounds the net tail at the gate of MTO} 2900 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 80 0 0 {name=MS w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3020 50 3020 0 {}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l501 lab=VDD}
+N 3020 80 3080 80 {}
+C {devices/lab_pin.sym} 3080 80 2 0 {name=l502 lab=VDD}
+N 2980 80 2960 80 {}
+N 2960 80 2960 140 {}
+N 2960 140 3020 140 {}
+N 3020 110 3020 140 {}
+C {devices/lab_pin.sym} 2960 140 0 0 {name=l503 lab=SUM}
+T {net demand of the loop, a quarter of the tail} 2900 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 80 0 0 {name=MSC w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3220 50 3220 0 {}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l504 lab=VDD}
+N 3220 80 3280 80 {}
+C {devices/lab_pin.sym} 3280 80 2 0 {name=l505 lab=VDD}
+C {devices/lab_pin.sym} 3180 80 0 0 {name=l506 lab=SUM}
+T {1:1 copy of the demand} 3240 20 0 0 0.2 0.2 {}
+N 3220 110 3220 200 {}
+N 3220 200 3220 270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 300 0 0 {name=MLD w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3180 300 3160 300 {}
+N 3160 300 3160 200 {}
+N 3160 200 3220 200 {}
+N 3220 200 3360 200 {}
+C {devices/lab_wire.sym} 3300 200 0 0 {name=l507 lab=LD}
+N 3220 300 3280 300 {}
+C {devices/lab_pin.sym} 3280 300 2 0 {name=l508 lab=VSS}
+T {diode of the tail gate} 3240 340 0 0 0.2 0.2 {}
+N 3220 330 3220 490 {}
+C {devices/lab_wire.sym} 3220 420 0 0 {name=l509 lab=LS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 520 0 0 {name=MLS w=14u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3180 520 0 0 {name=l510 lab=IFF}
+N 3220 520 3280 520 {}
+C {devices/lab_pin.sym} 3280 520 2 0 {name=l511 lab=VSS}
+N 3220 550 3220 620 {}
+C {devices/lab_pin.sym} 3220 620 0 0 {name=l512 lab=VSS}
+T {limit, 14 x IFF = 1.75 Ib, so the tail stops at 7 Ib: over three times the settled tail, under half the DC-stability bound in conductance} 3240 560 0 0 0.2 0.2 {}
+N 3360 200 3360 300 {}
+N 3360 300 3380 300 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 300 0 0 {name=MTO w=16u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3420 270 3420 200 {}
+N 3420 200 3520 200 {}
+N 3420 300 3480 300 {}
+C {devices/lab_pin.sym} 3480 300 2 0 {name=l513 lab=VSS}
+T {tail sink, 4 x MLD} 3440 240 0 0 0.2 0.2 {}
+N 3420 330 3420 490 {}
+C {devices/lab_wire.sym} 3420 420 0 0 {name=l517 lab=TS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 520 0 0 {name=MTS w=56u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3380 520 0 0 {name=l514 lab=IFF}
+N 3420 520 3480 520 {}
+C {devices/lab_pin.sym} 3480 520 2 0 {name=l515 lab=VSS}
+N 3420 550 3420 620 {}
+C {devices/lab_pin.sym} 3420 620 0 0 {name=l516 lab=VSS}
+T {4 x MLS, its own series drop copies that of MLS, so MTO follows MLD below the limit} 3440 560 0 0 0.2 0.2 {}

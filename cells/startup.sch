@@ -190,13 +190,13 @@ C {devices/lab_pin.sym} -80 0 0 0 {name=l4 lab=VDD}
 T {100 nA at code 4} -260 -40 0 0 0.2 0.2 {}
 
 T {Start level of C_int, replica of the trim device} -300 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 0 0 0 {name=ML w=10u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 0 0 0 {name=ML w=4.4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l8 lab=VDD}
 C {devices/lab_wire.sym} 100 100 0 0 {name=l5 lab=LVL}
-T {2.5 x BIASOK: start trim 250 nA at code 4, under the 4 Ib limit; a start at the limit killed code 15 at ff_hot and 13 of 30 mismatch samples} 140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 160 0 0 {name=MLR w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {BIASOK x 1.1, less 0.325 IREF in MLI: the trim starts where it settles, (alpha + 0.375) Ib - 1.3 IREF at a quarter} 140 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 160 0 0 {name=MLR w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 160 2 0 {name=l12 lab=VSS}
-T {equal to MT of amp_integrator} 180 205 0 0 0.2 0.2 {}
+T {equal to MT of amp_integrator, 1u/16u} 180 205 0 0 0.2 0.2 {}
 
 T {Release timer, about 30 us after the bias is up} -300 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 0 0 0 {name=MT w=1u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -291,3 +291,11 @@ C {devices/lab_pin.sym} 1880 420 0 0 {name=l902b lab=HOLDN}
 C {devices/lab_pin.sym} 2060 420 2 0 {name=l902d lab=VDD}
 C {devices/lab_pin.sym} 2080 360 2 0 {name=l902a lab=VDD}
 T {returns ARM to its disarmed state while HOLD is high} 1880 560 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -300 160 0 0 {name=p11 lab=IREF}
+N -300 160 -160 160 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 160 0 0 {name=MLI w=13u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -120 130 0 0 {name=l90 lab=LVL}
+N -120 190 -120 240 {}
+N -120 160 -60 160 {}
+C {devices/lab_pin.sym} -60 160 2 0 {name=l91 lab=VSS}
+T {IREF share of the settled trim, 0.325 IREF} -300 200 0 0 0.2 0.2 {}

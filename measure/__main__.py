@@ -36,6 +36,7 @@ def parser():
                       help="end of the supply ramp in s")
 
     commands.add_parser("drift", parents=[common])
+    commands.add_parser("taillimit", parents=[common])
 
     agc = commands.add_parser("agc", parents=[common])
     agc.add_argument("--t-step", type=float, required=True,

@@ -29,8 +29,8 @@ def worst(values, target=None):
     return max(values, key=lambda value: abs(value - target))
 
 
-def load(directory, name, columns):
-    return read(os.path.join(directory, name), columns)
+def load(directory, name, columns, scale="time"):
+    return read(os.path.join(directory, name), columns, scale)
 
 
 # ---------------------------------------------------------------------------
@@ -103,13 +103,23 @@ def f0_and_amplitude(directory, name):
 
 
 def tune_run(directory, name, t_start):
-    waves = load(directory, name, ["iout_i", "iout_q"])
-    return outputs(waves["time"], waves["iout_i"], waves["iout_q"], t_start)
+    waves = load(directory, name, ["iout_i", "iout_q", "itail", "itail_max"])
+    run = outputs(waves["time"], waves["iout_i"], waves["iout_q"], t_start)
+    return run, tail_reach(waves["time"], waves["itail"], waves["itail_max"], run.win)
+
+
+def tail_reach(t, tail, tail_max, win):
+    """Settled loss tail, largest tail, and the largest over three times the settled."""
+    settled = mean_over(t, tail, win.start, win.stop)
+    largest = mean_over(t, tail_max, win.start, win.stop)
+    if settled <= 0 or largest <= 0:
+        raise MeasureError("settled or largest tail is not positive")
+    return settled, largest, largest / (3 * settled)
 
 
 def tune(directory, t_start=10e-6):
-    low = tune_run(directory, "tune_lo.dat", t_start)
-    high = tune_run(directory, "tune_hi.dat", t_start)
+    low, (tail_lo, tail_max_lo, reach_lo) = tune_run(directory, "tune_lo.dat", t_start)
+    high, (tail_hi, tail_max_hi, reach_hi) = tune_run(directory, "tune_hi.dat", t_start)
     return [
         ("f0_lo_khz",        low.win.f0 / 1e3),
         ("f0_hi_khz",        high.win.f0 / 1e3),
@@ -128,6 +138,12 @@ def tune(directory, t_start=10e-6):
         ("ipk_q_hi_na",      high.ipk_q * 1e9),
         ("dc_i_lo_na",       low.win.dc * 1e9),
         ("dc_i_hi_na",       high.win.dc * 1e9),
+        ("tail_lo_na",       tail_lo * 1e9),
+        ("tail_hi_na",       tail_hi * 1e9),
+        ("tail_max_lo_na",   tail_max_lo * 1e9),
+        ("tail_max_hi_na",   tail_max_hi * 1e9),
+        ("reach_lo",         reach_lo),
+        ("reach_hi",         reach_hi),
     ]
 
 
@@ -213,3 +229,39 @@ def last_cycles(t, x, start, stop):
         return None
     starts, ends, amplitudes = cycle_amplitudes(t, x, win)
     return amplitudes[ends <= win.stop + 1e-12][-RECOVERY_CYCLES:]
+
+
+# ---------------------------------------------------------------------------
+# largest loss tail against the DC-stability bound
+# ---------------------------------------------------------------------------
+
+# The constant term k G1 (k2 G2 - Gt) of the core turns negative once the
+# loss conductance passes k2 G2; the loop keeps 30% below it.
+BOUND_MARGIN = 0.7
+
+
+def slope(x, y):
+    if x.size < 2 or np.ptp(x) <= 0:
+        raise MeasureError("sweep has fewer than two distinct points")
+    return float((y[-1] - y[0]) / (x[-1] - x[0]))
+
+
+def taillimit(directory):
+    limit = load(directory, "limit.dat", ["itail", "iloss"], "v-sweep")
+    port = load(directory, "xport.dat", ["ix1", "iz1", "ib"], "v-sweep")
+
+    tail = float(np.mean(np.abs(limit["itail"])))
+    loss = abs(slope(limit["v-sweep"], limit["iloss"]))
+    g_2 = abs(slope(port["v-sweep"], port["ix1"]))
+    k_2 = slope(port["ix1"], port["iz1"])
+    bias = abs(float(port["ib"][port["ib"].size // 2]))
+    if tail <= 0 or g_2 <= 0 or bias <= 0 or k_2 <= 0:
+        raise MeasureError("tail, X1 conductance, Z1N gain or bias is not positive")
+
+    return [
+        ("tail_max_na",   tail * 1e9),
+        ("tail_max_ib",   tail / bias),
+        ("gt_max_us",     loss * 1e6),
+        ("k2_g2_us",      k_2 * g_2 * 1e6),
+        ("bound_ratio",   loss / (BOUND_MARGIN * k_2 * g_2)),
+    ]

@@ -18,8 +18,8 @@ class NoOscillation(MeasureError):
 # wrdata files
 # ---------------------------------------------------------------------------
 
-def read(path, names):
-    """Read a wrdata file and return time plus the named columns as arrays."""
+def read(path, names, scale="time"):
+    """Read a wrdata file and return its scale plus the named columns as arrays."""
     try:
         with open(path, encoding="ascii") as stream:
             lines = stream.read().splitlines()
@@ -34,9 +34,9 @@ def read(path, names):
         raise MeasureError(f"{path}: empty file")
 
     header = [name.lower() for name in rows[0][1]]
-    if header[0] != "time":
+    if header[0] != scale:
         raise MeasureError(f"{path}: first column is '{rows[0][1][0]}', "
-                           "expected time")
+                           f"expected {scale}")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column name in header")
     missing = [name for name in names if name.lower() not in header]
@@ -72,13 +72,13 @@ def read(path, names):
     step = np.diff(time)
     if np.any(step < 0):
         number = body[int(np.argmax(step < 0)) + 1][0]
-        raise MeasureError(f"{path}:{number}: time decreases")
+        raise MeasureError(f"{path}:{number}: {scale} decreases")
     keep = np.concatenate([[True], step > 0])
     data = data[keep]
     if data.shape[0] < 2:
-        raise MeasureError(f"{path}: fewer than two distinct time points")
+        raise MeasureError(f"{path}: fewer than two distinct {scale} points")
 
-    waves = {"time": data[:, 0]}
+    waves = {scale: data[:, 0]}
     for name in names:
         waves[name] = data[:, header.index(name.lower())]
     return waves

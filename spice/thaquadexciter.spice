@@ -18,7 +18,7 @@ XCORE  VDD VSS VMID IBN1 IBP1 IBN2 IBP2 A B IO_Q IO_I ZR core
 XLOSS  VDD VSS VMID A A TAIL gm_loss
 XRECT  VDD VSS IBR ZR IRECT rectifier
 XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT ARM HOLD TMR amp_integrator
-XSTART VDD VSS VMID A B CINT BIASOK ARM HOLD TMR startup
+XSTART VDD VSS VMID A B CINT BIASOK ARM HOLD TMR IREF startup
 
 * integrator capacitor, 2.2 pF
 XCINT  CINT VSS cap_cmim w=38u l=38u m=1

@@ -13,7 +13,7 @@ import pytest
 
 from measure import MeasureError, read
 from measure.__main__ import main
-from measure.benches import tune, worst
+from measure.benches import taillimit, tune, worst
 from measure.sine import (amplitude, cycle_amplitudes, frequency, overshoot,
                           phase_deg, quadrature_error, rising_crossings,
                           settling, thd, window, wrap_deg)
@@ -42,8 +42,8 @@ def stepped_sine(t, f0, amplitudes, dc=0.0):
     return dc + np.asarray(amplitudes)[index] * np.sin(2 * np.pi * f0 * t)
 
 
-def write_dat(path, t, columns):
-    names = ["time"] + list(columns)
+def write_dat(path, t, columns, scale="time"):
+    names = [scale] + list(columns)
     data = np.column_stack([t] + list(columns.values()))
     with open(path, "w") as stream:
         stream.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
@@ -357,17 +357,21 @@ TUNE_CASES = {
     "lo": {"file": "tune_lo.dat", "f0": 97e3, "cycles": 70, "seed": 13,
            "fundamental": 380e-9, "harmonics": {3: (0.02, 0.0)},
            "ipk_q": 395e-9, "dc": 30e-9, "dc_q": -20e-9, "lead": 91.5,
-           "peak": 1.25, "decay": 2.0, "settled": 11},
+           "peak": 1.25, "decay": 2.0, "settled": 11,
+           "tail": 150e-9, "ripple": 20e-9, "tail_max": 700e-9},
     "hi": {"file": "tune_hi.dat", "f0": 368.6e3, "cycles": 120, "seed": 14,
            "fundamental": 440e-9, "harmonics": {2: (0.01, 0.3), 3: (0.005, 1.2)},
            "ipk_q": 425e-9, "dc": -12e-9, "dc_q": 8e-9, "lead": 89.3,
-           "peak": 2.8, "decay": 8.0, "settled": 33},
+           "peak": 2.8, "decay": 8.0, "settled": 33,
+           "tail": 880e-9, "ripple": 60e-9, "tail_max": 3.4e-6},
 }
 
 TUNE_FIGURES = ["f0_lo_khz", "f0_hi_khz", "f0_ratio", "ipk_lo_na", "ipk_hi_na",
                 "quad_lo_deg", "quad_hi_deg", "thd_lo_pct", "thd_hi_pct",
                 "settle_lo_cycles", "settle_hi_cycles", "peak_lo", "peak_hi",
-                "ipk_q_lo_na", "ipk_q_hi_na", "dc_i_lo_na", "dc_i_hi_na"]
+                "ipk_q_lo_na", "ipk_q_hi_na", "dc_i_lo_na", "dc_i_hi_na",
+                "tail_lo_na", "tail_hi_na", "tail_max_lo_na", "tail_max_hi_na",
+                "reach_lo", "reach_hi"]
 
 
 def startup_envelope(count, peak, decay):
@@ -392,14 +396,16 @@ def tune_record(case):
     envelope = startup_envelope(cycles, case["peak"], case["decay"])[index]
     i = case["dc"] + case["fundamental"] * envelope * harmonic_shape(angle, case["harmonics"])
     q = case["dc_q"] + case["ipk_q"] * envelope * np.sin(angle + math.radians(case["lead"]))
-    return t, {"iout_i": i, "iout_q": q}
+    tail = case["tail"] + case["ripple"] * np.cos(2 * angle)
+    tail_max = np.full_like(t, case["tail_max"])
+    return t, {"iout_i": i, "iout_q": q, "itail": tail, "itail_max": tail_max}
 
 
 def write_tune(directory, swap=False):
     for case in TUNE_CASES.values():
         t, columns = tune_record(case)
         if swap:
-            columns = {"iout_i": columns["iout_q"], "iout_q": columns["iout_i"]}
+            columns = {**columns, "iout_i": columns["iout_q"], "iout_q": columns["iout_i"]}
         write_dat(directory / case["file"], t, columns)
 
 
@@ -438,6 +444,9 @@ def test_cli_tune_known_answers(tmp_path, capsys, code):
     assert figures[f"peak_{code}"] == pytest.approx(case["peak"], rel=1e-3)
     assert figures[f"ipk_q_{code}_na"] == pytest.approx(case["ipk_q"] * 1e9, rel=1e-3)
     assert figures[f"dc_i_{code}_na"] == pytest.approx(case["dc"] * 1e9, abs=0.1)
+    assert figures[f"tail_{code}_na"] == pytest.approx(case["tail"] * 1e9, rel=1e-3)
+    assert figures[f"tail_max_{code}_na"] == pytest.approx(case["tail_max"] * 1e9, rel=1e-6)
+    assert figures[f"reach_{code}"] == pytest.approx(case["tail_max"] / (3 * case["tail"]), rel=1e-3)
 
 
 def test_cli_tune_swapped_pair_flips_quadrature(tmp_path, capsys):
@@ -454,7 +463,8 @@ def test_cli_tune_swapped_pair_flips_quadrature(tmp_path, capsys):
 def test_tune_rejects_missing_q(tmp_path):
     write_tune(tmp_path)
     t, columns = tune_record(TUNE_CASES["hi"])
-    write_dat(tmp_path / "tune_hi.dat", t, {"iout_i": columns["iout_i"]})
+    write_dat(tmp_path / "tune_hi.dat", t, {name: value for name, value in columns.items()
+                                             if name != "iout_q"})
     with pytest.raises(MeasureError, match="missing column iout_q"):
         tune(tmp_path)
 
@@ -576,3 +586,49 @@ def test_cli_recovery_dead_stretch(tmp_path, capsys):
     assert figures["recovered"] == 0
     assert figures["recovery_worst_pct"] == pytest.approx(100.0)
     assert figures["ipk_i_na"] == 0.0
+
+
+# ---------------------------------------------------------------------------
+# largest loss tail against the DC-stability bound
+# ---------------------------------------------------------------------------
+
+def write_taillimit(directory, tail=1.4e-6, g_t=12e-6, g_2=15e-6, k_2=2.25, bias=200e-9):
+    v = np.array([1.649, 1.651])
+    write_dat(directory / "limit.dat", v,
+              {"itail": np.full(2, -tail), "iloss": 5e-9 - g_t * (v - 1.65)}, "v-sweep")
+    x = np.array([-2e-3, -1e-3, 0.0, 1e-3, 2e-3])
+    write_dat(directory / "xport.dat", x,
+              {"ix1": g_2 * x, "iz1": k_2 * g_2 * x, "ib": np.full(5, bias)}, "v-sweep")
+
+
+def test_taillimit_known_answer(tmp_path):
+    write_taillimit(tmp_path)
+    figures = dict(taillimit(tmp_path))
+    assert figures["tail_max_na"] == pytest.approx(1400, rel=1e-9)
+    assert figures["tail_max_ib"] == pytest.approx(7.0, rel=1e-9)
+    assert figures["gt_max_us"] == pytest.approx(12, rel=1e-6)
+    assert figures["k2_g2_us"] == pytest.approx(2.25 * 15, rel=1e-6)
+    assert figures["bound_ratio"] == pytest.approx(12 / (0.7 * 2.25 * 15), rel=1e-6)
+
+
+def test_taillimit_ratio_follows_the_loss_not_its_sign(tmp_path):
+    write_taillimit(tmp_path, g_t=-24e-6)
+    assert dict(taillimit(tmp_path))["bound_ratio"] == pytest.approx(24 / (0.7 * 2.25 * 15), rel=1e-6)
+
+
+def test_taillimit_rejects_a_negative_z1n_gain(tmp_path):
+    write_taillimit(tmp_path, k_2=-2.25)
+    with pytest.raises(MeasureError):
+        taillimit(tmp_path)
+
+
+def test_taillimit_rejects_missing_and_garbled(tmp_path):
+    write_taillimit(tmp_path)
+    (tmp_path / "xport.dat").unlink()
+    with pytest.raises(MeasureError):
+        taillimit(tmp_path)
+    write_taillimit(tmp_path)
+    text = (tmp_path / "limit.dat").read_text().replace("e-06", "e-0?6", 1)
+    (tmp_path / "limit.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        taillimit(tmp_path)
