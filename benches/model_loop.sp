@@ -29,9 +29,10 @@ VTL   tail  ptail 0
 XLOSS vdd 0 vmid pa pa ptail gm_loss
 VPA   pa    0     {vmid}
 
-* start level of the integrator, BIASOK into the start-up block's diode
-VOK   biasok okd  0
-XLOK  okd okd vdd vdd sg13_hv_pmos w=4u l=8u ng=1 m=1
+* start-up block for its start level, held released with the core's nodes
+* at VMID, so that only BIASOK and IREF set LVL
+XSTART vdd 0 vmid vmid vmid 0 biasok 0 shold stmr iref startup
+VTMR  stmr  0     {vdd}
 
 * ---------------------------------------------------------------------------
 * Rectifier at 200 kHz into the integrator's input diode
@@ -66,15 +67,22 @@ let iloss = i(vlout)
 wrdata loss.dat iloss
 
 * tail and integrator current against the rectified current and C_int
-dc IRS 10n 400n 10n VC 0.3 1.3 0.05
+dc IRS 10n 400n 10n VC 0.3 1.5 0.025
 let itail = i(vtl)
 let icint = -i(vc)
-wrdata integrator.dat itail icint
+let cint_v = v(cint)
+wrdata integrator.dat itail icint cint_v
 
-* proportional path, ripple filter
+* proportional path, ripple filter, with C_int where the tail is a third
+* of its largest and clear of the limit
+dc VC 0.3 1.5 0.005
+let tail_dc = -i(vtl)
+let tail_op = vecmax(tail_dc)/3
+meas dc vc_op find v(cint) when tail_dc=$&tail_op cross=1
+alter VC dc=$&vc_op
 op
-let iok = i(vok)
-print iok
+let v_lvl = v(xstart.lvl)
+print v_lvl
 ac dec 10 100 10meg
 let tail_re = real(i(vtl))
 let tail_im = imag(i(vtl))

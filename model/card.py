@@ -9,12 +9,13 @@ MODEL_PARAMETERS = [
     "c_a", "c_b", "g_a", "g_b", "g_1", "g_2", "v_s",
     "k", "tau_k", "k_2", "tau_2", "k_i", "tau_i", "k_q", "tau_q", "k_r",
     "g_loss", "n_loss",
-    "g_rect", "tau_servo", "i_0", "k_p", "tau_pf", "k_fa", "i_fa", "i_s", "v_t", "i_lim",
+    "g_rect", "tau_servo", "i_0", "k_p", "tau_pf", "k_fa", "i_fa", "i_spec", "v_on", "v_t",
+    "i_lim",
     "a_r", "i_c0", "c_int",
 ]
 
 # how each parameter scales with the bias when it is interpolated over code
-CURRENT_LIKE = {"g_a", "g_b", "g_1", "g_2", "i_0", "i_s", "i_lim", "i_fa", "i_c0"}
+CURRENT_LIKE = {"g_a", "g_b", "g_1", "g_2", "i_0", "i_spec", "i_lim", "i_fa", "i_c0"}
 TIME_LIKE = {"tau_k", "tau_2", "tau_i", "tau_q"}
 
 

@@ -144,6 +144,39 @@ def core(folder, g_1, k_2):
 
 LOSS_TAIL = 300e-9       # tail of the loss-pair sweep in the loop deck
 RECT_PEAK = 157e-9       # rectifier input amplitude in the loop deck
+I_SOFT = 5e-9            # corner of each clamp, as i_soft of the model
+
+
+def softplus(x, soft=I_SOFT):
+    return 0.5 * (x + np.sqrt(x * x + soft * soft))
+
+
+def trim(v_cint, i_spec, v_th, v_t):
+    """Trim device from weak to strong inversion (EKV interpolation)."""
+    x = np.clip((v_cint - v_th) / (2 * v_t), -60, 60)
+    return i_spec * np.log1p(np.exp(x)) ** 2
+
+
+def tail(demand, i_lim, soft=I_SOFT):
+    """Net demand of the summing diode, which cannot go below zero, through
+    the one limit at the tail sink's gate."""
+    net = softplus(demand, soft)
+    return 0.5 * (net + i_lim - np.sqrt((net - i_lim) ** 2 + soft * soft))
+
+
+def logged(text, name):
+    """A value that the loop deck printed as 'name = value'."""
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) >= 2 and parts[0].strip() == name:
+            try:
+                value = float(parts[1].split()[0])
+            except (IndexError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise FitError(f"{name} in the loop deck's log is not a number")
+            return value
+    raise FitError(f"{name} missing from the loop deck's log")
 
 
 def loop(folder, temp):
@@ -160,8 +193,8 @@ def loop(folder, temp):
     if points < 3 or i_rect.size % points:
         raise FitError("integrator sweep is not a full grid")
     i_rect = i_rect.reshape(-1, points)
-    v_cint = np.linspace(0.3, 1.3, i_rect.shape[0])[:, None] * np.ones_like(i_rect)
-    tail = -integrator["itail"].reshape(i_rect.shape)
+    v_cint = integrator["cint_v"].reshape(i_rect.shape)
+    tail_dc = -integrator["itail"].reshape(i_rect.shape)
     charge = -integrator["icint"].reshape(i_rect.shape)
 
     a_r, i_c0 = np.polyfit(i_rect.ravel(), charge.ravel(), 1)
@@ -178,37 +211,29 @@ def loop(folder, temp):
     pole = math.exp(np.interp(math.pi / 4, phase, np.log(f)))
     tau_pf = 1 / (2 * math.pi * pole)
 
-    # static tail against the rectified current and C_int, the pair held off
-    # below zero, where the sweep cannot see the sum
-    active = tail > 5e-9
+    # static tail against the rectified current and C_int, leaving out the
+    # points with no demand, where the sweep cannot see the sum
+    active = tail_dc > 5e-9
+    largest = float(tail_dc.max())
 
     def static(p, x, vc):
-        i_0, i_s, v_t, i_lim, k_fa, i_fa = p
-        over = x - i_fa * 1e-9
-        attack = k_fa * 0.5 * (over + np.sqrt(over * over + 25e-18))
-        trim = i_s * 1e-9 * np.exp(np.clip((vc - 0.8) / v_t, -60, 60))
-        series = (trim + attack) * i_lim * 1e-9 / (trim + attack + i_lim * 1e-9)
-        return i_0 * 1e-9 + k_p * x + series
+        i_0, i_spec, v_t, v_th, i_lim, k_fa, i_fa = p
+        attack = k_fa * softplus(x - i_fa * 1e-9)
+        demand = i_0 * 1e-9 + k_p * x + trim(vc, i_spec * 1e-9, v_th, v_t) + attack
+        return tail(demand, i_lim * 1e-9)
 
-    residual = lambda p: (static(p, i_rect[active], v_cint[active]) - tail[active]) * 1e9
-    start = [-200.0, 100.0, 0.06, 900.0, 6.0, 200.0]
-    result = least_squares(residual, start, x_scale=[100, 100, 0.02, 300, 2, 50])
+    residual = lambda p: (static(p, i_rect[active], v_cint[active]) - tail_dc[active]) * 1e9
+    start = [-100.0, 50.0, 0.04, 0.6, largest * 1e9, 8.0, 200.0]
+    lower = [-np.inf, 1e-3, 0.01, -np.inf, 0.0, 0.0, -np.inf]
+    result = least_squares(residual, start, x_scale=[100, 50, 0.01, 0.1, 300, 2, 50],
+                           bounds=(lower, np.inf))
     if not result.success:
         raise FitError(f"tail fit failed: {result.message}")
-    i_0, i_s, v_t, i_lim, k_fa, i_fa = result.x
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    i_0, i_spec, v_t, v_th, i_lim, k_fa, i_fa = (float(value) for value in result.x)
 
     with open(os.path.join(folder, "run.log")) as log:
         text = log.read()
-    values = {}
-    for name in ("iok", "cint_f", "rect_avg"):
-        for line in text.splitlines():
-            parts = line.split("=")
-            if len(parts) >= 2 and parts[0].strip() == name:
-                values[name] = float(parts[1].split()[0])
-                break
-        else:
-            raise FitError(f"{name} missing from the loop deck's log")
+    values = {name: logged(text, name) for name in ("v_lvl", "cint_f", "rect_avg")}
 
     # DC servo of the rectifier: decay of the output after a DC step at 20 us
     servo = table(folder, "servo.dat")
@@ -224,9 +249,8 @@ def loop(folder, temp):
         raise FitError("servo does not remove the DC step")
     tau_servo = -1.0 / slope
 
-    # start level: 2.5 times BIASOK in a diode equal to the trim device
-    i_start = 2.5 * abs(values["iok"])
-    v_start = 0.8 + v_t * math.log(i_start / (i_s * 1e-9))
+    # C_int starts at LVL of the start-up block, and the model counts it from there
+    v_start = values["v_lvl"]
 
     return {
         "g_loss": float(amplitude / LOSS_TAIL),
@@ -239,11 +263,14 @@ def loop(folder, temp):
         "k_p":    k_p,
         "tau_pf": tau_pf,
         "i_0":    i_0 * 1e-9,
-        "i_s":    i_start,
-        "v_t":    float(v_t),
+        "i_spec": i_spec * 1e-9,
+        "v_on":   v_start - v_th,
+        "v_t":    v_t,
         "i_lim":  i_lim * 1e-9,
-        "k_fa":   float(k_fa),
+        "k_fa":   k_fa,
         "i_fa":   i_fa * 1e-9,
-        "tail_fit_rms_na": rms,
+        "tail_fit_rms_na": float(np.sqrt(np.mean(result.fun ** 2))),
+        "tail_fit_max_na": float(np.max(np.abs(result.fun))),
         "v_start": v_start,
+        "i_start": float(trim(v_start, i_spec * 1e-9, v_th, v_t)),
     }

@@ -46,15 +46,16 @@ module thaquadexciter_model(a, b, cint, io_i, io_q, ref);
     parameter real tau_pf = 16e-6 from (0:inf);
     parameter real k_fa   = 6.0 from [0:inf);
     parameter real i_fa   = 200e-9;
-    parameter real i_s    = 250e-9 from (0:inf);
-    parameter real v_t    = 60e-3 from (0:inf);
-    parameter real i_lim  = 800e-9 from (0:inf);
+    parameter real i_spec = 60e-9 from (0:inf);
+    parameter real v_on   = 0.19;
+    parameter real v_t    = 40e-3 from (0:inf);
+    parameter real i_lim  = 1.4e-6 from (0:inf);
     parameter real a_r    = 0.01 from (0:inf);
     parameter real i_c0   = 1e-9;
     parameter real c_int  = 2.2e-12 from (0:inf);
     parameter real i_soft = 5e-9 from (0:inf);
 
-    real ut, i_x1, i_x2, i_loss, i_rect, trim, attack, series, tail, over;
+    real ut, i_x1, i_x2, i_loss, i_rect, trim, attack, demand, tail, over;
 
     analog begin
         ut = $vt;
@@ -77,16 +78,20 @@ module thaquadexciter_model(a, b, cint, io_i, io_q, ref);
         I(zs) <+ V(zs) - k_r * V(zi);
         I(zs) <+ ddt(tau_servo * V(zs));
 
-        // rectifier, ripple filter, fast attack and series limiter
+        // rectifier, ripple filter and fast attack
         i_rect = g_rect * abs(k_r * V(zi) - V(zs)) * 1e-6;
         I(pf) <+ V(pf) - 1e6 * i_rect;
         I(pf) <+ ddt(tau_pf * V(pf));
         over   = i_rect - i_fa;
         attack = k_fa * 0.5 * (over + sqrt(over * over + i_soft * i_soft));
-        trim   = i_s * limexp(V(cint) / v_t);
-        series = (trim + attack) * i_lim / (trim + attack + i_lim);
-        tail   = i_0 + k_p * V(pf) * 1e-6 + series;
-        tail   = 0.5 * (tail + sqrt(tail * tail + i_soft * i_soft));
+
+        // trim device from weak to strong inversion, V(cint) from the start level
+        trim   = i_spec * pow(ln(1 + limexp((V(cint) + v_on) / (2 * v_t))), 2);
+
+        // net demand in the summing diode, then the limit at the tail sink
+        demand = i_0 + k_p * V(pf) * 1e-6 + trim + attack;
+        demand = 0.5 * (demand + sqrt(demand * demand + i_soft * i_soft));
+        tail   = 0.5 * (demand + i_lim - sqrt(pow(demand - i_lim, 2) + i_soft * i_soft));
 
         // integrator, V(cint) counted from the start level
         I(cint) <+ ddt(c_int * V(cint));

@@ -26,6 +26,32 @@ def test_single_pole_rejects_lag_past_90_degrees():
         fit.single_pole(200e3, -1e-6 - 1e-6j)
 
 
+def test_tail_limit_known_answer():
+    i_lim = 1.4e-6
+    assert fit.tail(400e-9, i_lim) == pytest.approx(400e-9, abs=0.1e-9)
+    assert fit.tail(3e-6, i_lim) == pytest.approx(i_lim, abs=0.1e-9)
+    assert fit.tail(-300e-9, i_lim) == pytest.approx(0.0, abs=0.1e-9)
+    # at the corner the tail is half a clamp corner under the limit
+    assert fit.tail(i_lim, i_lim) == pytest.approx(i_lim - fit.I_SOFT / 2, abs=0.01e-9)
+
+
+def test_trim_from_weak_to_strong_inversion():
+    i_spec, v_th, v_t = 60e-9, 0.6, 0.04
+    assert fit.trim(v_th, i_spec, v_th, v_t) == pytest.approx(i_spec * math.log(2) ** 2)
+    # a decade for every v_t ln 10 well under the threshold
+    weak = fit.trim(np.array([0.0, v_t * math.log(10)]), i_spec, v_th, v_t)
+    assert weak[1] / weak[0] == pytest.approx(10, rel=5e-3)
+    # square law well above it
+    strong = fit.trim(np.array([1.2, 1.4]), i_spec, v_th, v_t)
+    assert strong[1] / strong[0] == pytest.approx((0.8 / 0.6) ** 2, rel=0.02)
+
+
+def test_loop_log_needs_the_start_level():
+    assert fit.logged("v_lvl = 7.43e-01\n", "v_lvl") == pytest.approx(0.743)
+    with pytest.raises(fit.FitError, match="v_lvl"):
+        fit.logged("cint_f = 2.2e-12\nv_lvl = nothing\n", "v_lvl")
+
+
 def two_node(f, c_a, c_b, g_1, k, k_2_g_2):
     s = 2j * math.pi * f
     y_aa = s * c_a + g_1
