@@ -31,6 +31,8 @@ save @n.xdut.xrect.xmst.nsg13_hv_nmos[vds] @n.xdut.xrect.xmst.nsg13_hv_nmos[vdss
 save @n.xdut.xrect.xmrf1.nsg13_hv_pmos[vds] @n.xdut.xrect.xmrf1.nsg13_hv_pmos[vdss]
 save @n.xdut.xamp.xmo2.nsg13_hv_pmos[vds] @n.xdut.xamp.xmo2.nsg13_hv_pmos[vdss]
 save @n.xdut.xamp.xmfo.nsg13_hv_nmos[vds] @n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]
+save @n.xdut.xamp.xmoq.nsg13_hv_pmos[vds] @n.xdut.xamp.xmoq.nsg13_hv_pmos[vdss]
+save @n.xdut.xamp.xmto.nsg13_hv_nmos[vds] @n.xdut.xamp.xmto.nsg13_hv_nmos[vdss]
 tran 50n 700u 0 50n uic
 * bias mirror outputs
 let hr_ibn1 = (abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbias.xmpn1.nsg13_hv_pmos[vdss]))*1000
@@ -60,7 +62,11 @@ let hr_offset = (abs(@n.xdut.xamp.xmo2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xm
 let hr_offset_mv = vecmin(hr_offset + 1e6*(time lt 600u))
 let hr_feed = (abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.xmfo.nsg13_hv_nmos[vdss]))*1000
 let hr_feed_mv = vecmin(hr_feed + 1e6*(time lt 600u))
-let margins = vector(13)
+let hr_moq = (abs(@n.xdut.xamp.xmoq.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xmoq.nsg13_hv_pmos[vdss]))*1000
+let hr_moq_mv = vecmin(hr_moq + 1e6*(time lt 600u))
+let hr_tail = (abs(@n.xdut.xamp.xmto.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.xmto.nsg13_hv_nmos[vdss]))*1000
+let hr_tail_mv = vecmin(hr_tail + 1e6*(time lt 600u))
+let margins = vector(15)
 let margins[0] = hr_ibn1_mv
 let margins[1] = hr_ibn2_mv
 let margins[2] = hr_ibp1_mv
@@ -74,6 +80,8 @@ let margins[9] = hr_servo_mv
 let margins[10] = hr_servo_ref_mv
 let margins[11] = hr_offset_mv
 let margins[12] = hr_feed_mv
+let margins[13] = hr_moq_mv
+let margins[14] = hr_tail_mv
 let headroom_min_mv = vecmin(margins)
 print headroom_min_mv
 .endc

@@ -526,3 +526,11 @@ C {devices/lab_pin.sym} 3480 520 2 0 {name=l515 lab=VSS}
 N 3420 550 3420 620 {}
 C {devices/lab_pin.sym} 3420 620 0 0 {name=l516 lab=VSS}
 T {4 x MLS, its own series drop copies that of MLS, so MTO follows MLD below the limit} 3440 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1320 0 0 {name=MA5 w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1290 0 0 {name=l520 lab=ARM}
+C {devices/lab_pin.sym} 1180 1320 0 0 {name=l521 lab=ARMN}
+N 1220 1320 1280 1320 {}
+C {devices/lab_pin.sym} 1280 1320 2 0 {name=l522 lab=VSS}
+N 1220 1350 1220 1380 {}
+C {devices/lab_pin.sym} 1220 1380 0 0 {name=l523 lab=VSS}
+T {arm latch: once armed, ARM stays low until the next hold pulls it up through MAR, so a collapse of the amplitude leaves the integral path free to restart the growth} 1160 1420 0 0 0.2 0.2 {}

@@ -56,7 +56,8 @@ that is not met stands in the open items with its best figure.
      - A model of scalar Rx, gains and C1/C2 reads about 10% high
      - high
      - one pole per path and node capacitances from AC block benches
-     - model not built yet, row model_f0 open
+     - rows model_f0, model_f0_code_0 and model_f0_code_15 (model bench at
+       every corner, core extracted)
    * - 6
      - Rx mismatch of 4 to 5% at 15 to 25 um2 per device
      - high
@@ -110,13 +111,14 @@ Two further cases were found by reading the plan and the specification.
      - held for the first cut: it railed at tt. Fixed by a PTAT offset source
        of 0.3 Ib into the tail node, which makes the trim two-sided, and a
        feed-forward of Ib/8
-     - row loop_cint (agc) at every corner; the run with k three sigma low is
-       not built yet and stands in the open items
+     - row loop_cint (agc) at every corner, and loop_cint_mismatch over the
+       30 osc samples, which carry the spread of k; no separate run with k
+       three sigma low is made
    * - 2
      - Model f0 checked at code 4 only, wrong at the other codes
-     - not built yet: the model must take Rx, gains and delays at codes 0, 4
-       and 15 and be compared with the tune bench at codes 0 and 15
-     - open items
+     - the model takes Rx, gains and delays from block benches at codes 0, 4
+       and 15 and is compared with the transistors at those codes
+     - rows model_f0_code_0 and model_f0_code_15 (model bench)
 
 3 Review of the first circuit
 =============================
