@@ -347,3 +347,41 @@ clean (H3 under 0.03%). Node B integrates the current, which cancels most
 of the sinh term of exccii_b on IO_I. No change outside the drawn core
 removes it, since the only handle is the bias of exccii_a against its
 signal. IO_Q has no THD row.
+
+## 34. Tail limit by subtracting the excess
+The first cut of the net tail limit copied the summed demand twice, took the
+excess over the limit in a diode and subtracted a copy of it from the diode of
+the tail sink. With C_int at VDD and the rectifier's input diode pulled hard,
+the demand reached tens of uA, and the small mismatch of the two copies at that
+current left 19 uA of tail at code 4 against a 1.4 uA limit (tail-limit deck,
+tt, schematic). The limit source now sits in series under the diode of the
+tail gate, and the tail sink under a copy of it four times wider, so the tail
+is four times the smaller of the demand and the limit source at any demand
+(1.41 uA at code 4, tt).
+
+## 35. Slow ripple filter after the quarter scale
+With the proportional path at a quarter scale, the filter diode MP2 was first
+widened four times so that the hold's tie to the IREF diode precharged it to the
+settled level. The extra gate area on PF lowered the filter pole, and code 15
+rang at tt and burst again every 170 us at ff_hot (probes of the tune deck,
+extracted core). MP2 and the arm copy went back to 4u/32u, MP3 went to
+10u/16u, and the filter capacitor from 25u to 20u. Code 15 then settles in
+104.7 cycles at ff_hot instead of 182.
+
+## 36. Start trim above the settled law
+A start level raised above the settled trim by half the proportional deficit,
+so that the oscillator would grow slowly and meet its target from below, left
+code 15 at ff_hot without any oscillation and code 4 at tt near 66 nA (probes
+of the tune deck, extracted core). At code 15 the small-signal critical tail is
+772 nA while the settled tail is 1064 nA (tail-limit study at ff_hot, and tune
+at ff_hot), so the oscillator gains loop gain as it grows, and a start tail
+between the two grows only from a large enough seed. The start level stays on
+the settled law with the proportional path precharged to a quarter.
+
+## 37. Code 15 died after its start at ff_hot and 3.0 V
+With the start level on the settled law, code 15 at ff_hot and 3.0 V started,
+armed, fell back under the arm level after its first overshoot and died (tune
+at ff_hot, 3.0 V, extracted core). The arm comparator returned C_int to its
+start level, where the tail lies above the small-signal critical tail, so no
+growth could begin again. ARM is now latched once armed (MA5) and released
+only by the next hold, so the integral path stays free to lower the trim.
