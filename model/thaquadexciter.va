@@ -43,8 +43,8 @@ module thaquadexciter_model(a, b, cint, io_i, io_q, ref);
     parameter real tau_servo = 10e-6 from (0:inf);
     parameter real i_0    = 0.0;
     parameter real k_p    = 2.0 from [0:inf);
-    parameter real tau_pf = 16e-6 from (0:inf);
-    parameter real k_fa   = 6.0 from [0:inf);
+    parameter real tau_pf = 8e-6 from (0:inf);
+    parameter real k_fa   = 8.5 from [0:inf);
     parameter real i_fa   = 200e-9;
     parameter real i_spec = 60e-9 from (0:inf);
     parameter real v_on   = 0.19;
