@@ -291,3 +291,42 @@ C {devices/lab_pin.sym} 1880 420 0 0 {name=l902b lab=HOLDN}
 C {devices/lab_pin.sym} 2060 420 2 0 {name=l902d lab=VDD}
 C {devices/lab_pin.sym} 2080 360 2 0 {name=l902a lab=VDD}
 T {returns ARM to its disarmed state while HOLD is high} 1880 560 0 0 0.2 0.2 {}
+
+T {Restart latch, empties the timer once a watchdog trips} 2400 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 800 0 0 {name=MEL w=1u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 800 0 0 {name=l301 lab=BIASOK}
+C {devices/lab_pin.sym} 2520 770 2 0 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} 2520 800 2 0 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 2520 830 2 0 {name=l304 lab=EMPTY}
+T {12.5 nA at code 4, the standing current of the latch; EMPTY rises slowly, so TMR reaches VSS before RUN clears} 2580 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 900 0 0 {name=MED w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l305 lab=TMR}
+C {devices/lab_pin.sym} 2520 870 2 0 {name=l306 lab=EMPTY}
+C {devices/lab_pin.sym} 2520 900 2 0 {name=l307 lab=VSS}
+C {devices/lab_pin.sym} 2520 930 2 0 {name=l308 lab=EQ}
+T {empty-timer detector, trips near 0.5 V of TMR} 2580 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1000 0 0 {name=MEQ w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l309 lab=RUN}
+C {devices/lab_pin.sym} 2520 970 2 0 {name=l310 lab=EQ}
+C {devices/lab_pin.sym} 2520 1000 2 0 {name=l311 lab=VSS}
+C {devices/lab_pin.sym} 2520 1030 2 0 {name=l312 lab=VSS}
+T {detector on only while RUN is set, so EMPTY keeps the latch clear up to the release; the large gate holds RUN when HOLDN falls} 2580 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1120 0 0 {name=MRS w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 1120 0 0 {name=l313 lab=HOLDN}
+C {devices/lab_pin.sym} 2520 1090 2 0 {name=l314 lab=VMID}
+C {devices/lab_pin.sym} 2520 1120 2 0 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} 2520 1150 2 0 {name=l316 lab=RUN}
+T {sets RUN to VMID once HOLD has fallen; short, it wins over MRR} 2580 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1240 0 0 {name=MRR w=0.5u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 1240 0 0 {name=l317 lab=EMPTY}
+C {devices/lab_pin.sym} 2520 1210 2 0 {name=l318 lab=RUN}
+C {devices/lab_pin.sym} 2520 1240 2 0 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 2520 1270 2 0 {name=l320 lab=VSS}
+T {clears RUN once TMR is empty, weak against MRS} 2580 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1360 0 0 {name=MDT w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 1360 0 0 {name=l321 lab=RUN}
+C {devices/lab_pin.sym} 2520 1330 2 0 {name=l322 lab=TMR}
+C {devices/lab_pin.sym} 2520 1360 2 0 {name=l323 lab=VSS}
+C {devices/lab_pin.sym} 2520 1390 2 0 {name=l324 lab=HOLDN}
+T {empties TMR into HOLDN, about 20 uA at the trip} 2580 1340 0 0 0.2 0.2 {}
+T {RUN sits at VMID, so MDT stays off while a watchdog drags TMR down to the inverter threshold, and it cannot fire at the release, when HOLDN is already high} 2400 1440 0 0 0.2 0.2 {}
