@@ -18,7 +18,7 @@ XLOSS vdd 0 vmid a a tail gm_loss
 RTAIL tail  0     1g
 
 * rectifier and the integrator's input diode
-XR    vdd 0 ibr zr irect rectifier
+XR    vdd 0 ibr zr irect 0 rectifier
 VRECT irectm irect 0
 XLR   irectm irectm vdd vdd sg13_hv_pmos w=50u l=5u ng=1 m=1
 

@@ -40,7 +40,7 @@ IIN   0     rin   sin(0 {ipk} 200k)
 RIN   rin   vrin  1g
 VRIN  vrin  0     1.2
 CIN   rin   0     50f
-XR    vdd 0 ibr rin rout rectifier
+XR    vdd 0 ibr rin rout 0 rectifier
 VROUT routm rout  0
 XLR   routm routm vdd vdd sg13_hv_pmos w=50u l=5u ng=1 m=1
 
@@ -49,7 +49,7 @@ XLR   routm routm vdd vdd sg13_hv_pmos w=50u l=5u ng=1 m=1
 ISTEP 0     rin2  pwl(0 0 20u 0 20.1u 30n)
 RIN2  rin2  vrin  1g
 CIN2  rin2  0     50f
-XR2   vdd 0 ib2 rin2 rout2 rectifier
+XR2   vdd 0 ib2 rin2 rout2 0 rectifier
 BIB2  vdd   ib2   i=6.25n*(temper+273.15)/300.15
 RIB2  vdd   ib2   1g
 CIB2  vdd   ib2   1p

@@ -15,7 +15,7 @@ XC2   vdd 0 ibn2 ibp2 b vmid vmid a ioi zr exccii_b
 VZ2N  z2n   b     0
 VIOQ  ioq   vmid  0
 VIOI  ioi   vmid  0
-XR    vdd 0 ibr zr irect rectifier
+XR    vdd 0 ibr zr irect 0 rectifier
 
 * loads of the other bias outputs, as in the top level
 VRECT irectm irect 0

@@ -18,7 +18,7 @@ RIN   in    vin0  1g
 VIN0  vin0  0     1.2
 CIN   in    0     50f
 
-XR    vdd 0 ib in out rectifier
+XR    vdd 0 ib in out 0 rectifier
 
 * next stage: the input diode of amp_integrator
 VOUT  outm  out   0
