@@ -11,13 +11,6 @@ from . import benches
 from .waves import MeasureError
 
 
-def times(text):
-    try:
-        return [float(field) for field in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a list of times: {text}")
-
-
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="data directory (default $SIGNOFF_DIR)")
@@ -42,8 +35,9 @@ def parser():
                      help="time of the reference step in s")
 
     recovery = commands.add_parser("recovery", parents=[common])
-    recovery.add_argument("--t-event", type=times, required=True,
-                          help="comma-separated disturbance times in s")
+    recovery.add_argument("--events", default="recovery_events.dat",
+                          help="file of disturbance names and times in s, "
+                               "in the data directory")
     return top
 
 
@@ -58,7 +52,7 @@ def figures(args):
     elif args.bench == "agc":
         results = benches.agc(directory, args.t_step)
     elif args.bench == "recovery":
-        results = benches.recovery(directory, args.t_event)
+        results = benches.recovery(directory, args.events)
     else:
         results = getattr(benches, args.bench)(directory)
 

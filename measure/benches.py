@@ -169,19 +169,18 @@ def agc(directory, t_step):
     ]
 
 
-def recovery(directory, events):
-    waves = load(directory, "recovery.dat", ["iout_i"])
+def recovery(directory, events_name="recovery_events.dat"):
+    cases = disturbances(os.path.join(directory, events_name))
+    names = [name for name, _ in cases]
+    events = [time for _, time in cases]
+    waves = load(directory, "recovery.dat", ["iout_i", "v_hold"])
     t, i = waves["time"], waves["iout_i"]
-    if not events:
-        raise MeasureError("no disturbance times given")
-    if any(later <= earlier for earlier, later in zip(events, events[1:])):
-        raise MeasureError("disturbance times are not increasing")
     if events[0] <= t[0] or events[-1] >= t[-1]:
         raise MeasureError("disturbance time outside the record")
 
     # Each stretch is judged on its own last cycles, so the spikes of a
     # disturbance and the DC shift of a VMID step do not set its window.
-    bounds = [t[0]] + list(events) + [t[-1]]
+    bounds = [t[0]] + events + [t[-1]]
     stretches = [last_cycles(t, i, start, stop) for start, stop in zip(bounds, bounds[1:])]
     if stretches[0] is None:
         raise MeasureError("no oscillation before the first disturbance")
@@ -196,11 +195,71 @@ def recovery(directory, events):
     if stretches[-1] is not None:
         ipk = amplitude(t[final], i[final], window(t[final], i[final], CURRENT_FLOOR)) * 1e9
 
-    return [
+    intervals = holds(t, waves["v_hold"])
+    if intervals[0][0] >= events[0]:
+        raise MeasureError("no hold before the first disturbance")
+    if intervals[0][1] >= events[0]:
+        raise MeasureError("the power-up hold lasts past the first disturbance")
+    restarts = [sum(stop - start for start, stop in intervals if low <= start < high)
+                for low, high in zip(bounds[1:], bounds[2:])]
+
+    results = [
         ("recovered",          1 if worst_pct <= RECOVERY_BAND else 0),
         ("recovery_worst_pct", worst_pct),
         ("ipk_i_na",           ipk),
+        ("hold_power_up_us",   (intervals[0][1] - intervals[0][0]) * 1e6),
     ]
+    for name, deviation, hold in zip(names, deviations, restarts):
+        results += [(f"{name}_pct", abs(deviation)), (f"{name}_hold_us", hold * 1e6)]
+    return results
+
+
+def disturbances(path):
+    """Names and times of the disturbances, one pair a line, as the deck writes them."""
+    try:
+        with open(path, encoding="ascii") as stream:
+            lines = [line.split() for line in stream.read().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    if not lines:
+        raise MeasureError(f"{path}: no disturbance listed")
+
+    cases = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 2 or not fields[0].isidentifier():
+            raise MeasureError(f"{path}: entry {number} is not a name and a time")
+        try:
+            time = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: cannot parse '{fields[1]}'") from None
+        if not math.isfinite(time):
+            raise MeasureError(f"{path}: time of {fields[0]} is not finite")
+        cases.append((fields[0], time))
+
+    names = [name for name, _ in cases]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated disturbance name")
+    times = [time for _, time in cases]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: disturbance times are not increasing")
+    return cases
+
+
+def holds(t, hold):
+    """Start and end of every interval with HOLD above half its peak."""
+    high = hold > 0.5 * np.max(hold)
+    if not np.any(high):
+        raise MeasureError("HOLD never rises")
+    edges = np.flatnonzero(high[1:] != high[:-1]) + 1
+    starts = list(t[edges[high[edges]]])
+    stops = list(t[edges[~high[edges]]])
+    if high[0]:
+        starts.insert(0, t[0])
+    if len(stops) < len(starts):
+        stops.append(t[-1])
+    return list(zip(starts, stops))
 
 
 def last_cycles(t, x, start, stop):

@@ -514,24 +514,39 @@ def test_cli_agc(tmp_path, capsys, before, peak, final, expected):
     assert figures["cint_before_v"] == pytest.approx(1.0, abs=1e-5)
 
 
-def run_recovery(tmp_path, capsys, f0, envelope, seed):
-    """Write an 81.5-cycle record with disturbances at cycles 30.5 and 60.5."""
-    t = time_grid(f0, 81.5, seed=seed)
-    write_dat(tmp_path / "recovery.dat", t,
-              {"iout_i": stepped_sine(t, f0, envelope)})
-    events = f"{30.5 / f0:.6e},{60.5 / f0:.6e}"
-    assert main(["recovery", "--dir", str(tmp_path), "--t-event", events]) == 0
+RECOVERY_F0 = 200e3
+
+
+def hold_wave(t, intervals, vdd=3.3):
+    """HOLD at vdd inside each (start, stop) pair of cycle counts, else at VSS."""
+    high = np.zeros(t.size, dtype=bool)
+    for start, stop in intervals:
+        high |= (t >= start / RECOVERY_F0) & (t < stop / RECOVERY_F0)
+    return np.where(high, vdd, 0.0)
+
+
+def write_recovery(directory, envelope, seed, holds=((0, 2.25), (31, 34)),
+                   events="first 30.5\nsecond 60.5\n", cycles=81.5):
+    """A record with event times given in cycles."""
+    t = time_grid(RECOVERY_F0, cycles, seed=seed)
+    write_dat(directory / "recovery.dat", t,
+              {"iout_i": stepped_sine(t, RECOVERY_F0, envelope),
+               "v_hold": hold_wave(t, holds)})
+    lines = []
+    for line in events.splitlines():
+        name, cycles = line.split()
+        lines.append(f"{name} {float(cycles) / RECOVERY_F0:.6e}")
+    (directory / "recovery_events.dat").write_text("\n".join(lines) + "\n")
+
+
+def run_recovery(tmp_path, capsys, envelope, seed, **record):
+    write_recovery(tmp_path, envelope, seed, **record)
+    assert main(["recovery", "--dir", str(tmp_path)]) == 0
     return parse_figures(capsys.readouterr().out)
 
 
-@pytest.mark.parametrize("first, second, recovered, worst_pct", [
-    (15.0, 3.0, 0, 50 * math.exp(-19 / 15)),
-    (3.0, 8.0, 0, 50 * math.exp(-10 / 8)),
-    (3.0, 3.0, 1, 50 * math.exp(-10 / 3)),
-])
-def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
-    # disturbances at cycles 30.5 and 60.5, each halving the amplitude
-    f0 = 200e3
+def two_disturbances(first, second):
+    """Both disturbances halve the amplitude, which returns with the given cycles."""
     envelope = []
     for k in range(82):
         if k < 31:
@@ -540,12 +555,126 @@ def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
             envelope.append(400e-9 - 200e-9 * math.exp(-(k - 31) / first))
         else:
             envelope.append(400e-9 - 200e-9 * math.exp(-(k - 61) / second))
-    figures = run_recovery(tmp_path, capsys, f0, envelope, seed=11)
-    assert list(figures) == ["recovered", "recovery_worst_pct", "ipk_i_na"]
+    return envelope
+
+
+@pytest.mark.parametrize("first, second, recovered, worst_pct", [
+    (15.0, 3.0, 0, 50 * math.exp(-19 / 15)),
+    (3.0, 8.0, 0, 50 * math.exp(-10 / 8)),
+    (3.0, 3.0, 1, 50 * math.exp(-10 / 3)),
+])
+def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
+    envelope = two_disturbances(first, second)
+    figures = run_recovery(tmp_path, capsys, envelope, seed=11)
+    assert list(figures) == ["recovered", "recovery_worst_pct", "ipk_i_na",
+                             "hold_power_up_us", "first_pct", "first_hold_us",
+                             "second_pct", "second_hold_us"]
     assert figures["recovered"] == recovered
     assert figures["recovery_worst_pct"] == pytest.approx(worst_pct, abs=0.01)
+    assert figures["first_pct"] == pytest.approx(50 * math.exp(-19 / first), abs=0.01)
+    assert figures["second_pct"] == pytest.approx(50 * math.exp(-10 / second), abs=0.01)
     assert figures["ipk_i_na"] == pytest.approx(max(envelope[61:81]) * 1e9,
                                                 rel=1e-3)
+
+
+def test_cli_recovery_holds(tmp_path, capsys):
+    # power-up hold of 2.25 cycles, one restart of 3 cycles after the first
+    # disturbance and two of 1 and 2 cycles after the second
+    holds = ((0, 2.25), (31, 34), (62, 63), (65, 67))
+    envelope = two_disturbances(3.0, 3.0)
+    figures = run_recovery(tmp_path, capsys, envelope, seed=15, holds=holds)
+    period_us = 1e6 / RECOVERY_F0
+    assert figures["hold_power_up_us"] == pytest.approx(2.25 * period_us, abs=0.2)
+    assert figures["first_hold_us"] == pytest.approx(3 * period_us, abs=0.2)
+    assert figures["second_hold_us"] == pytest.approx(3 * period_us, abs=0.2)
+
+    figures = run_recovery(tmp_path, capsys, envelope, seed=15, holds=((0, 2.25),))
+    assert figures["first_hold_us"] == 0.0
+    assert figures["second_hold_us"] == 0.0
+
+
+def test_cli_recovery_dead_stretch(tmp_path, capsys):
+    # the oscillation stops after the second disturbance and never returns
+    envelope = [400e-9] * 61 + [0.0] * 21
+    figures = run_recovery(tmp_path, capsys, envelope, seed=12)
+    assert figures["recovered"] == 0
+    assert figures["recovery_worst_pct"] == pytest.approx(100.0)
+    assert figures["second_pct"] == pytest.approx(100.0)
+    assert figures["ipk_i_na"] == 0.0
+
+
+def test_cli_recovery_dying_stretch(tmp_path, capsys):
+    # the oscillation returns after the first disturbance, then dies 8 cycles
+    # before the second, and the second stretch is clean
+    envelope = [400e-9] * 53 + [0.0] * 8 + [400e-9] * 40
+    figures = run_recovery(tmp_path, capsys, envelope, seed=16, cycles=100.5)
+    assert figures["recovered"] == 0
+    assert figures["first_pct"] == pytest.approx(100.0)
+    assert figures["second_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("events, message", [
+    (None, "no such file"),
+    ("", "no disturbance"),
+    ("first 1.5e-4 second\n", "not a name and a time"),
+    ("first 1.5e-4\nsecond 3.O2e-4\n", "cannot parse"),
+    ("first 1.5e-4\nsecond nan\n", "not finite"),
+    ("first 3.02e-4\nsecond 1.5e-4\n", "not increasing"),
+    ("first 1.5e-4\nfirst 3.02e-4\n", "repeated"),
+    ("first 1.5e-4\nsecond 9e-4\n", "outside the record"),
+])
+def test_cli_recovery_bad_events(tmp_path, events, message):
+    write_recovery(tmp_path, two_disturbances(3.0, 3.0), seed=17)
+    path = tmp_path / "recovery_events.dat"
+    if events is None:
+        path.unlink()
+    else:
+        path.write_text(events)
+    result = run_cli("recovery", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_cli_recovery_bad_record(tmp_path):
+    envelope = two_disturbances(3.0, 3.0)
+
+    # no HOLD column
+    write_recovery(tmp_path, envelope, seed=18)
+    t = time_grid(RECOVERY_F0, 81.5, seed=18)
+    write_dat(tmp_path / "recovery.dat", t,
+              {"iout_i": stepped_sine(t, RECOVERY_F0, envelope)})
+    result = run_cli("recovery", directory=tmp_path)
+    assert result.returncode != 0
+    assert "missing column v_hold" in result.stderr
+
+    # HOLD still high at the first disturbance
+    write_recovery(tmp_path, envelope, seed=18, holds=((0, 40),))
+    result = run_cli("recovery", directory=tmp_path)
+    assert result.returncode != 0
+    assert "power-up hold lasts past the first disturbance" in result.stderr
+
+    # HOLD never high
+    write_recovery(tmp_path, envelope, seed=18, holds=())
+    result = run_cli("recovery", directory=tmp_path)
+    assert result.returncode != 0
+    assert "HOLD never rises" in result.stderr
+
+    # HOLD never high before the first disturbance
+    write_recovery(tmp_path, envelope, seed=18, holds=((40, 42),))
+    result = run_cli("recovery", directory=tmp_path)
+    assert result.returncode != 0
+    assert "no hold before the first disturbance" in result.stderr
+
+    # record cut inside a row
+    write_recovery(tmp_path, envelope, seed=18)
+    path = tmp_path / "recovery.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-40] + [lines[-40][:25]]) + "\n")
+    result = run_cli("recovery", directory=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "fields" in result.stderr
 
 
 def test_cli_fails_on_bad_input(tmp_path):
@@ -566,13 +695,3 @@ def test_cli_fails_on_bad_input(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
-
-
-def test_cli_recovery_dead_stretch(tmp_path, capsys):
-    # the oscillation stops after the second disturbance and never returns
-    f0 = 200e3
-    envelope = [400e-9] * 61 + [0.0] * 21
-    figures = run_recovery(tmp_path, capsys, f0, envelope, seed=12)
-    assert figures["recovered"] == 0
-    assert figures["recovery_worst_pct"] == pytest.approx(100.0)
-    assert figures["ipk_i_na"] == 0.0
