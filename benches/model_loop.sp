@@ -31,7 +31,7 @@ VPA   pa    0     {vmid}
 
 * start-up block for its start level, held released with the core's nodes
 * at VMID, so that only BIASOK and IREF set LVL
-XSTART vdd 0 vmid vmid vmid 0 biasok 0 shold stmr iref startup
+XSTART vdd 0 vmid vmid vmid 0 biasok 0 shold stmr iref ssrst startup
 VTMR  stmr  0     {vdd}
 
 * ---------------------------------------------------------------------------

@@ -10,11 +10,12 @@
 * Event times
 * ---------------------------------------------------------------------------
 * Each stretch must hold a whole restart: the hold, which scales as
-* 1/(4 + code), then up to about 350 us of settling at code 15. The VMID
-* step and the IREF dip let the oscillation die without a restart, and it
-* grows again only once the arm clamp has reset C_int, about 150 us later,
-* so their stretches are 200 us longer. The times are whole microseconds and
-* are written to recovery_events.dat for the measurement.
+* 1/(4 + code), then up to about 350 us of settling at code 15. A VMID step
+* can stop the oscillation without tripping a watchdog on A, B or PF; the
+* amplitude-lost watchdog then restarts it once the filter node has decayed,
+* and the IREF dip holds the loop at its largest tail, so both stretches are
+* 200 us longer. The times are whole microseconds and are written to
+* recovery_events.dat for the measurement.
 .param span   = {1u*floor((350u + 2m/(4+code))/1u)}
 .param late   = 200u
 .param dip    = {1u*floor(2.4m/(4+code)/1u)}

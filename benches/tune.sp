@@ -12,8 +12,22 @@
 * timestep too small.
 .options method=gear reltol=1e-4
 
+* Loss pair on a forced tail, beside the oscillator, for the loss
+* conductance against the tail: two copies with node A 0.5 mV either side
+* of VMID on one swept tail current.
+VDDG  vddg  0     {vdd}
+VMG   vmg   0     {vmid}
+ITG   tgs   0     0
+VTG   tailgp tgs  0
+FTGN  tailgn 0    VTG 1
+XLGP  vddg 0 vmg agp agp tailgp gm_loss
+XLGN  vddg 0 vmg agn agn tailgn gm_loss
+VAGP  agp   0     {vmid+0.5m}
+VAGN  agn   0     {vmid-0.5m}
+
 .control
 save v(io_i) v(io_q) v(vmid0) @n.xdut.xamp.xmto.nsg13_hv_nmos[ids] i(vtll)
+save i(vtg) i(vagp) i(vagn)
 set wr_singlescale
 set wr_vecnames
 
@@ -43,6 +57,12 @@ let iout_q = (v(io_q) - v(vmid0))/1k
 let itail = @n.xdut.xamp.xmto.nsg13_hv_nmos[ids]
 let itail_max = -i(vtll)
 wrdata tune_hi.dat iout_i iout_q itail itail_max
+
+* loss conductance against the tail
+dc ITG 5n 8u 5n
+let itail_g = i(vtg)
+let gloss = (i(vagn) - i(vagp))/1m
+wrdata tail_g.dat itail_g gloss
 .endc
 
 .end

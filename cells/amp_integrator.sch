@@ -502,13 +502,13 @@ C {devices/lab_pin.sym} 3280 300 2 0 {name=l508 lab=VSS}
 T {diode of the tail gate} 3240 340 0 0 0.2 0.2 {}
 N 3220 330 3220 490 {}
 C {devices/lab_wire.sym} 3220 420 0 0 {name=l509 lab=LS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 520 0 0 {name=MLS w=14u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 520 0 0 {name=MLS w=22u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 520 0 0 {name=l510 lab=IFF}
 N 3220 520 3280 520 {}
 C {devices/lab_pin.sym} 3280 520 2 0 {name=l511 lab=VSS}
 N 3220 550 3220 620 {}
 C {devices/lab_pin.sym} 3220 620 0 0 {name=l512 lab=VSS}
-T {limit, 14 x IFF = 1.75 Ib, so the tail stops at 7 Ib: over three times the settled tail, under half the DC-stability bound in conductance} 3240 560 0 0 0.2 0.2 {}
+T {limit, 22 x IFF = 2.75 Ib, so the tail stops at 11 Ib: three times the settled loss conductance at code 15, where the pair nears moderate inversion at the limit, and under 0.85 of the DC-stability bound at code 0} 3240 560 0 0 0.2 0.2 {}
 N 3360 200 3360 300 {}
 N 3360 300 3380 300 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 300 0 0 {name=MTO w=16u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -519,7 +519,7 @@ C {devices/lab_pin.sym} 3480 300 2 0 {name=l513 lab=VSS}
 T {tail sink, 4 x MLD} 3440 240 0 0 0.2 0.2 {}
 N 3420 330 3420 490 {}
 C {devices/lab_wire.sym} 3420 420 0 0 {name=l517 lab=TS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 520 0 0 {name=MTS w=56u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 520 0 0 {name=MTS w=88u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 520 0 0 {name=l514 lab=IFF}
 N 3420 520 3480 520 {}
 C {devices/lab_pin.sym} 3480 520 2 0 {name=l515 lab=VSS}
@@ -534,3 +534,29 @@ C {devices/lab_pin.sym} 1280 1320 2 0 {name=l522 lab=VSS}
 N 1220 1350 1220 1380 {}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l523 lab=VSS}
 T {arm latch: once armed, ARM stays low until the next hold pulls it up through MAR, so a collapse of the amplitude leaves the integral path free to restart the growth} 1160 1420 0 0 0.2 0.2 {}
+
+T {Amplitude-lost watchdog: once armed, an amplitude under 0.125 of its target empties the release timer, so a dead oscillation restarts through the hold} 4000 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 800 0 0 {name=MAL2 w=0.75u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4080 800 0 0 {name=l_mal2g lab=PREF}
+C {devices/lab_pin.sym} 4120 770 2 0 {name=l_mal2s lab=VDD}
+C {devices/lab_pin.sym} 4120 800 2 0 {name=l_mal2b lab=VDD}
+C {devices/lab_pin.sym} 4120 830 2 0 {name=l_mal2d lab=LOST}
+T {half of MA2, 0.015 IREF: half the arm level, so it cannot overlap the arm} 4180 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 920 0 0 {name=MAL1 w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4080 920 0 0 {name=l_mal1g lab=PF}
+C {devices/lab_pin.sym} 4120 890 2 0 {name=l_mal1d lab=LOST}
+C {devices/lab_pin.sym} 4120 920 2 0 {name=l_mal1b lab=VSS}
+C {devices/lab_pin.sym} 4120 950 2 0 {name=l_mal1s lab=VSS}
+T {filtered Irect/10 as MA1, small so PF keeps its pole} 4180 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1040 0 0 {name=MLT1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4080 1040 0 0 {name=l_mlt1g lab=LOST}
+C {devices/lab_pin.sym} 4120 1010 2 0 {name=l_mlt1d lab=WDOG}
+C {devices/lab_pin.sym} 4120 1040 2 0 {name=l_mlt1b lab=VSS}
+C {devices/lab_pin.sym} 4120 1070 2 0 {name=l_mlt1s lab=LT}
+T {pulls the timer down while the amplitude is lost} 4180 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1160 0 0 {name=MLT2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4080 1160 0 0 {name=l_mlt2g lab=ARMN}
+C {devices/lab_pin.sym} 4120 1130 2 0 {name=l_mlt2d lab=LT}
+C {devices/lab_pin.sym} 4120 1160 2 0 {name=l_mlt2b lab=VSS}
+C {devices/lab_pin.sym} 4120 1190 2 0 {name=l_mlt2s lab=VSS}
+T {only once armed; the hold resets ARM and so ends the pull} 4180 1140 0 0 0.2 0.2 {}

@@ -315,10 +315,10 @@ C {devices/lab_pin.sym} 2980 520 0 0 {name=lx28734 lab=VSS}
 C {devices/lab_pin.sym} 3180 520 2 0 {name=lx21863 lab=STD}
 T {diode of the servo tail} 3020 690 0 0 0.2 0.2 {}
 
-C {devices/ipin.sym} -200 760 0 0 {name=p6 lab=HOLD}
-T {Servo reset during the hold} 1460 760 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -200 760 0 0 {name=p6 lab=SRST}
+T {Servo reset in the first half of the hold} 1460 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 860 0 0 {name=MSR w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1540 860 0 0 {name=l920 lab=HOLD}
+C {devices/lab_pin.sym} 1540 860 0 0 {name=l920 lab=SRST}
 C {devices/lab_pin.sym} 1580 830 2 0 {name=l921 lab=S}
 C {devices/lab_pin.sym} 1580 860 2 0 {name=l922 lab=VSS}
 C {devices/lab_pin.sym} 1580 890 2 0 {name=l923 lab=RF}

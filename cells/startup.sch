@@ -190,10 +190,10 @@ C {devices/lab_pin.sym} -80 0 0 0 {name=l4 lab=VDD}
 T {100 nA at code 4} -260 -40 0 0 0.2 0.2 {}
 
 T {Start level of C_int, replica of the trim device} -300 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 0 0 0 {name=ML w=4.4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 0 0 0 {name=ML w=3.8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l8 lab=VDD}
 C {devices/lab_wire.sym} 100 100 0 0 {name=l5 lab=LVL}
-T {BIASOK x 1.1, less 0.325 IREF in MLI: the trim starts where it settles, (alpha + 0.375) Ib - 1.3 IREF at a quarter} 140 -140 0 0 0.2 0.2 {}
+T {BIASOK x 0.95, less 0.16 IREF in MLI: at code 15 and ff_hot the start trim sits just under the critical tail, and 5% more leaves it without oscillation} 140 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 160 0 0 {name=MLR w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 160 2 0 {name=l12 lab=VSS}
 T {equal to MT of amp_integrator, 1u/16u} 180 205 0 0 0.2 0.2 {}
@@ -283,7 +283,7 @@ T {x4, empties the timer} 600 1300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 500 0 1 {name=MC2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l263 lab=VSS}
-T {C_int back to its start level while the amplitude is under 0.7 of its target, so a dead oscillation restarts} 1200 660 0 0 0.2 0.2 {}
+T {C_int held at its start level until the arm} 1200 660 0 0 0.2 0.2 {}
 
 T {Arm reset during the hold} 1880 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 420 0 0 {name=MAR w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -293,12 +293,12 @@ C {devices/lab_pin.sym} 2080 360 2 0 {name=l902a lab=VDD}
 T {returns ARM to its disarmed state while HOLD is high} 1880 560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 160 0 0 {name=p11 lab=IREF}
 N -300 160 -160 160 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 160 0 0 {name=MLI w=13u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 160 0 0 {name=MLI w=6.5u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -120 130 0 0 {name=l90 lab=LVL}
 N -120 190 -120 240 {}
 N -120 160 -60 160 {}
 C {devices/lab_pin.sym} -60 160 2 0 {name=l91 lab=VSS}
-T {IREF share of the settled trim, 0.325 IREF} -300 200 0 0 0.2 0.2 {}
+T {IREF share of the start trim, 0.16 IREF} -300 200 0 0 0.2 0.2 {}
 
 T {Restart latch, empties the timer once a watchdog trips} 2400 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 800 0 0 {name=MEL w=1u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -338,3 +338,19 @@ C {devices/lab_pin.sym} 2520 1360 2 0 {name=l323 lab=VSS}
 C {devices/lab_pin.sym} 2520 1390 2 0 {name=l324 lab=HOLDN}
 T {empties TMR into HOLDN, about 20 uA at the trip} 2580 1340 0 0 0.2 0.2 {}
 T {RUN sits at VMID, so MDT stays off while a watchdog drags TMR down to the inverter threshold, and it cannot fire at the release, when HOLDN is already high} 2400 1440 0 0 0.2 0.2 {}
+
+T {Servo release, halfway through the hold} 3200 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 800 0 0 {name=MSVP w=0.5u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 800 0 0 {name=l331 lab=TMR}
+C {devices/lab_pin.sym} 3320 770 2 0 {name=l332 lab=VDD}
+C {devices/lab_pin.sym} 3320 800 2 0 {name=l333 lab=VDD}
+C {devices/lab_pin.sym} 3320 830 2 0 {name=l334 lab=SRST}
+T {weak, about 1 uA while TMR ramps through} 3380 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 900 0 0 {name=MSVN w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 900 0 0 {name=l335 lab=TMR}
+C {devices/lab_pin.sym} 3320 870 2 0 {name=l336 lab=SRST}
+C {devices/lab_pin.sym} 3320 900 2 0 {name=l337 lab=VSS}
+C {devices/lab_pin.sym} 3320 930 2 0 {name=l338 lab=VSS}
+T {strong, so SRST falls near 0.85 V of TMR, about half the hold's threshold} 3380 880 0 0 0.2 0.2 {}
+T {The rectifier's servo is reset while SRST is high and then nulls the DC at ZR for the rest of the hold, so an output offset cannot reach the arm detector at the release} 3200 1000 0 0 0.2 0.2 {}
+C {devices/opin.sym} 3500 820 0 0 {name=p12 lab=SRST}

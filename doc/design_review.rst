@@ -334,9 +334,12 @@ follow.
        the tail passes 0.7 k2 G2 x 2nUT at 1.2 to 1.5 times IREF of
        rectified current, and by far in the rail-to-rail state
      - high
-     - not fixed; the rail-to-rail state is now left through the watchdog
-       on the filter node
-     - open item proportional_limit
+     - every sink and source of the loop now meets in one summing diode,
+       and one limit source in series under the diode of the tail gate,
+       copied 1:4 under the tail sink, holds the net tail at 11 Ib whatever
+       the demand
+     - row tail_bound (taillimit at every corner, codes 0 and 15) and rows
+       tail_reach_code_0 and tail_reach_code_15 (tune at every corner)
    * - R8
      - The standing current into PF grows with the code and temperature
        while the arm reference does not, so at code 15 and 85 C the arm
@@ -350,9 +353,11 @@ follow.
      - A restart by the filter-node watchdog holds for only 2 to 13 us,
        and the hold does not reset the rectifier's servo node
      - low
-     - not fixed; the restart after the VMID step settles within the
-       recovery window at tt
-     - recovery at every corner (2.0% at tt, 6.6% at ff_hot, extracted core); open item restart_hold
+     - a restart latch empties the release timer once either watchdog
+       trips, so every restart holds as long as the power-up, and the hold
+       resets the servo (MSR), the filter node (MPS) and C_int (MC)
+     - row recovery (recovery at every corner, codes 0, 4 and 15, with a
+       VMID step and a pull on IRECT that trips the filter-node watchdog)
 
 7 Review of revision 6 (IREF copy in the tail)
 ==============================================
@@ -379,10 +384,11 @@ and hand calculation. Its three cases follow.
        lags by the 27 us of its log-domain filter, so the envelope grows
        by e every 10 us and peaks at about twice the target
      - high
-     - not fixed; a start trim near the settled one with PF precharged to
-       half the target is the suggested fix, and needs R12 first
-     - row start_peak (osc at tt, extracted core, 1.83 to 2.10); open
-       item start_peak
+     - the start level of C_int follows the settled trim's law (R12), the
+       proportional path is precharged to a quarter of the target, and the
+       arm is latched
+     - row start_peak (osc at every corner and both supplies, extracted
+       core)
    * - R11
      - MLIM runs in weak inversion in series with MT and the fast attack
        MF4, so TAILS sits near 37 mV, both devices run in triode, and the
@@ -390,16 +396,185 @@ and hand calculation. Its three cases follow.
        trim is 190 instead of 250 nA and the fast attack brakes only near
        2.2 times the target
      - high
-     - not fixed; limiting MT and MF4 at their gates would keep both
+     - MLIM was removed; MT and MF4 sink straight into the summing diode,
+       and the limit acts at the gate of the tail sink, so every sink stays
        saturated
-     - row start_peak; open item limiter_series
+     - rows tail_bound and start_peak
    * - R12
      - The start trim follows the bias while the settled trim is about
        (alpha + 0.175) Ib - 1.3 IREF, so at code 15 at ff_hot the start
        trim lies 340 to 420 nA under the settled one and the start-up burst
        reaches 2.7 to 3.1 times the target
      - medium
-     - not fixed; confirmed by a probe of the tune deck at code 15 at
-       ff_hot (extracted core), which peaks at 1.2 uA and is within 10% of
-       its final 450 nA after about 450 us
-     - no row; open item start_codes
+     - the start level is a mirror of the bias less a share of IREF into a
+       diode equal to the trim device, 0.95 BIASOK less 0.16 IREF. Code 15
+       settles in well under 150 cycles at every corner, but peaks at about
+       twice its target at ss_cold (design failures, entries 38 and 39)
+     - locked rows settling, quadrature and THD at codes 0 and 15 (tune at
+       every corner and both supplies); rows start_peak_code_0 and
+       start_peak_code_15; open item start_peak_code_15
+
+8 Review of the landed specification and of revision 4 of the plan
+===================================================================
+
+The landed design was reviewed again with a harmonic fit of every osc run and a
+second draw of 30 mismatch samples, and sections 1.4 to 1.6 of the plan were
+read against it. Its findings are numbered as in that review. The output
+findings (26 and 31 to 33) belong to the revision of the outputs, and the power
+pin of finding 36 to the drawn macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - IO_I carries 51 to 91 nA of DC with nominal devices, and -108 to
+       +292 nA over the 30 samples; H2 follows the DC sample by sample
+     - medium
+     - not in this revision; the DC budget by source and the copy-side
+       cascodes come with the outputs
+     - rows output_dc_i and output_dc_q and their 30-sample rows (stretch,
+       printed); open item output_dc
+   * - 27
+     - start_peak was left out of reach after three attempts on one knob,
+       while the fixes of R10 to R12 were not tried
+     - medium
+     - R10 to R12 were taken (section 7); three further attempts at code 15
+       are recorded in doc/attempts
+     - rows start_peak, start_peak_code_0 and start_peak_code_15
+   * - 28
+     - At code 15 the start-up burst peaks at 3.6 to 5.1 times the settled
+       amplitude and settles in 153 to 177 cycles; no row runs the start-up
+       at codes 0 and 15
+     - high
+     - one net tail limit, the start level on the settled trim's law, the
+       arm latch, and ML and MLI sized for the start window at code 15
+       (design failures, entries 36 to 39)
+     - locked rows settling, quadrature and THD at codes 0 and 15 (tune at
+       every corner and both supplies); rows start_peak_code_0 and
+       start_peak_code_15; open item start_peak_code_15
+   * - 29
+     - The planted Z1N fault moves k2 of the model but is caught on the rx
+       bench alone
+     - medium
+     - row model_k2 on the k_2 that the model bench fits, and the fault
+       z1n_mirror_width_model aimed at it
+     - the faults of the sign-off run
+   * - 30
+     - This table said twice that the model was not built and named a k-low
+       run that the open items no longer listed
+     - low
+     - sections 1 and 2 brought up to date
+     - reading
+   * - 31
+     - The quadrature error of the samples has a mean of -0.38 and a sigma
+       of 0.51 degrees, a capability of 1.08 against the 2-degree row
+     - medium
+     - not in this revision; the error is centred with the outputs
+     - row quadrature_mismatch (osc, 30 samples)
+   * - 32
+     - No cascode or stack can hold an output diode's drain at the VMID
+       level at ss_cold and 3.0 V
+     - medium
+     - not in this revision; cascodes go on the copy side
+     - rows output_dc_i, output_dc_q, headroom and path_phase
+   * - 33
+     - The nominal DC of IO_I is about 2.2 times node A's DC current, so
+       cascodes on the output halves alone leave about +70 nA
+     - high
+     - not in this revision; node A's DC current is nulled first
+     - rows output_dc_i and thd_typical
+   * - 34
+     - A limit proportional to Ib cannot hold the tail between three times
+       its settled value and the DC-stability bound at both code 0 and
+       code 15, while MOQ, the offset and the feed-forward sit outside it
+     - high
+     - the limit now bounds the net tail, sources included, at 11 Ib; both
+       ends are printed as conductances at codes 0 and 15
+     - row tail_bound (taillimit at every corner) and rows
+       tail_reach_code_0 and tail_reach_code_15 (tune)
+   * - 35
+     - A limit at the gate of the proportional sink would blind the
+       filter-node watchdog, so after a VMID step into the rail-to-rail
+       state the oscillator never restarts
+     - high
+     - the limit acts at the gate of the tail sink only, so PF and its
+       watchdog copy MWF follow the rectified current at any amplitude
+     - row recovery (codes 0, 4 and 15, VMID step and IRECT pull, every
+       corner)
+   * - 36
+     - With EN low the hold would tie PF to the IREF diode and sink about
+       50 nA from the supply
+     - medium
+     - not in this revision; there is no EN pin yet, and the power-down
+       gates PF, FA and C_int to VSS when it is added
+     - none yet
+
+9 Review of revision 7 (one net tail limit, start trim, restart)
+================================================================
+
+Revision 7 put every sink and source of the loop into one summing diode
+under one limit at the gate of the tail sink, set the start level of C_int
+on the settled trim's law, latched the arm, and added a restart latch that
+empties the release timer after a watchdog trip. The specification, the
+changed plan and the changed netlists were given to one reviewer who had no
+part in them and worked by reading and hand calculation, before the whole
+sign-off run. Its four cases follow, with the fix and the run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The reach of the tail was counted in current. At code 15 the loss
+       pair nears moderate inversion at the 7 Ib limit, so its conductance
+       rises only 2.6 times while the current rises 3.7 times, 0.87 to 0.90
+       of the three-times rule at every corner
+     - medium
+     - confirmed, 0.97 to 1.03 even at 9 Ib (tune at tt and ff_hot, both
+       supplies). The tune deck sweeps a loss pair on a forced tail and the
+       reach is read as a ratio of conductances; the limit went to 11 Ib
+       (design failures, entry 40)
+     - rows tail_reach_code_0 and tail_reach_code_15 (tune at every corner
+       and both supplies) and tail_bound (taillimit, 0.57 to 0.81)
+   * - R14
+     - A VMID step that stops the oscillation without tripping a watchdog
+       leaves C_int drifting down under the latched arm, and the regrowth
+       overshoots to about 1.8 times the target
+     - medium
+     - confirmed at code 4 and tt, 60 us dead and a regrowth to 1.42 times
+       the settled amplitude (recovery at tt, extracted core). A watchdog on
+       PF at half the arm level, enabled once armed, restarts the oscillator
+       through the hold (design failures, entry 41)
+     - rows recovery and restart_hold (recovery at every corner, codes 0,
+       4 and 15)
+   * - R15
+     - With the servo reset for the whole hold, a sample with a large
+       output offset (+292 nA on IO_I) presents about 117 nA of rectified
+       DC at the release, which arms the loop before the oscillation grows
+     - medium
+     - the servo reset ends when TMR passes about 0.75 V, halfway through
+       the hold, so the servo nulls the offset of the output halves while
+       A and B are still held (design failures, entry 42)
+     - locked settling and start rows over the 30 osc samples at tt
+   * - R16
+     - The recovery deck still said that the arm clamp resets C_int, and
+       the restart hold and the peak after each disturbance gate nothing
+     - low
+     - comment corrected; row restart_hold on the shortest restart hold
+       against the power-up hold. The peak after a disturbance is not
+       gated, because the rail kicks themselves set the envelope, and every
+       dead oscillation now restarts through the power-up sequence, whose
+       peak the start-up rows hold
+     - row restart_hold

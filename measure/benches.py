@@ -105,21 +105,46 @@ def f0_and_amplitude(directory, name):
 def tune_run(directory, name, t_start):
     waves = load(directory, name, ["iout_i", "iout_q", "itail", "itail_max"])
     run = outputs(waves["time"], waves["iout_i"], waves["iout_q"], t_start)
-    return run, tail_reach(waves["time"], waves["itail"], waves["itail_max"], run.win)
+    return run, settled_tails(waves["time"], waves["itail"], waves["itail_max"], run.win)
 
 
-def tail_reach(t, tail, tail_max, win):
-    """Settled loss tail, largest tail, and the largest over three times the settled."""
+def settled_tails(t, tail, tail_max, win):
+    """Settled loss tail and the largest tail over the settled window."""
     settled = mean_over(t, tail, win.start, win.stop)
     largest = mean_over(t, tail_max, win.start, win.stop)
     if settled <= 0 or largest <= 0:
         raise MeasureError("settled or largest tail is not positive")
-    return settled, largest, largest / (3 * settled)
+    return settled, largest
+
+
+def loss_conductance(directory):
+    """Loss conductance of the pair against its tail current, from the DC sweep."""
+    sweep = load(directory, "tail_g.dat", ["itail_g", "gloss"], "i-sweep")
+    tail, conductance = sweep["itail_g"], sweep["gloss"]
+    if np.any(np.diff(tail) <= 0):
+        raise MeasureError("tail sweep is not rising")
+    if np.any(conductance <= 0):
+        raise MeasureError("loss conductance is not positive")
+    return tail, conductance
+
+
+def tail_reach(curve, settled, largest):
+    """Loss conductance at the largest tail over three times the settled one."""
+    tail, conductance = curve
+    for value in (settled, largest):
+        if not tail[0] <= value <= tail[-1]:
+            raise MeasureError(f"tail {value:.3g} A outside the swept "
+                               f"{tail[0]:.3g} to {tail[-1]:.3g} A")
+    return float(np.interp(largest, tail, conductance)
+                 / (3 * np.interp(settled, tail, conductance)))
 
 
 def tune(directory, t_start=10e-6):
-    low, (tail_lo, tail_max_lo, reach_lo) = tune_run(directory, "tune_lo.dat", t_start)
-    high, (tail_hi, tail_max_hi, reach_hi) = tune_run(directory, "tune_hi.dat", t_start)
+    low, (tail_lo, tail_max_lo) = tune_run(directory, "tune_lo.dat", t_start)
+    high, (tail_hi, tail_max_hi) = tune_run(directory, "tune_hi.dat", t_start)
+    curve = loss_conductance(directory)
+    reach_lo = tail_reach(curve, tail_lo, tail_max_lo)
+    reach_hi = tail_reach(curve, tail_hi, tail_max_hi)
     return [
         ("f0_lo_khz",        low.win.f0 / 1e3),
         ("f0_hi_khz",        high.win.f0 / 1e3),
@@ -219,11 +244,18 @@ def recovery(directory, events_name="recovery_events.dat"):
     restarts = [sum(stop - start for start, stop in intervals if low <= start < high)
                 for low, high in zip(bounds[1:], bounds[2:])]
 
+    # Every restart must hold at least as long as the power-up. A bench whose
+    # disturbances restart nothing reads 0, since its rail kicks must trip.
+    power_up = intervals[0][1] - intervals[0][0]
+    restarted = [hold for hold in restarts if hold > 0]
+    hold_ratio = min(restarted) / power_up if restarted else 0.0
+
     results = [
         ("recovered",          1 if worst_pct <= RECOVERY_BAND else 0),
         ("recovery_worst_pct", worst_pct),
         ("ipk_i_na",           ipk),
-        ("hold_power_up_us",   (intervals[0][1] - intervals[0][0]) * 1e6),
+        ("hold_power_up_us",   power_up * 1e6),
+        ("restart_hold_ratio", hold_ratio),
     ]
     for name, deviation, hold in zip(names, deviations, restarts):
         results += [(f"{name}_pct", abs(deviation)), (f"{name}_hold_us", hold * 1e6)]

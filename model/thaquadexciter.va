@@ -49,7 +49,7 @@ module thaquadexciter_model(a, b, cint, io_i, io_q, ref);
     parameter real i_spec = 60e-9 from (0:inf);
     parameter real v_on   = 0.19;
     parameter real v_t    = 40e-3 from (0:inf);
-    parameter real i_lim  = 1.4e-6 from (0:inf);
+    parameter real i_lim  = 2.2e-6 from (0:inf);
     parameter real a_r    = 0.01 from (0:inf);
     parameter real i_c0   = 1e-9;
     parameter real c_int  = 2.2e-12 from (0:inf);

@@ -401,12 +401,28 @@ def tune_record(case):
     return t, {"iout_i": i, "iout_q": q, "itail": tail, "itail_max": tail_max}
 
 
+# Loss conductance of a pair in weak to moderate inversion, rising as the
+# square root of its tail, swept as the deck sweeps it
+TAIL_SWEEP = np.arange(5e-9, 6e-6 + 1e-12, 5e-9)
+
+
+def loss_curve(tail):
+    return 12e-3 * np.sqrt(tail)
+
+
+def write_tail_sweep(directory, tail=TAIL_SWEEP, conductance=None):
+    conductance = loss_curve(tail) if conductance is None else conductance
+    write_dat(directory / "tail_g.dat", tail,
+              {"itail_g": tail, "gloss": conductance}, scale="i-sweep")
+
+
 def write_tune(directory, swap=False):
     for case in TUNE_CASES.values():
         t, columns = tune_record(case)
         if swap:
             columns = {**columns, "iout_i": columns["iout_q"], "iout_q": columns["iout_i"]}
         write_dat(directory / case["file"], t, columns)
+    write_tail_sweep(directory)
 
 
 def run_tune(directory, capsys):
@@ -446,7 +462,8 @@ def test_cli_tune_known_answers(tmp_path, capsys, code):
     assert figures[f"dc_i_{code}_na"] == pytest.approx(case["dc"] * 1e9, abs=0.1)
     assert figures[f"tail_{code}_na"] == pytest.approx(case["tail"] * 1e9, rel=1e-3)
     assert figures[f"tail_max_{code}_na"] == pytest.approx(case["tail_max"] * 1e9, rel=1e-6)
-    assert figures[f"reach_{code}"] == pytest.approx(case["tail_max"] / (3 * case["tail"]), rel=1e-3)
+    reach = math.sqrt(case["tail_max"] / case["tail"]) / 3
+    assert figures[f"reach_{code}"] == pytest.approx(reach, rel=1e-3)
 
 
 def test_cli_tune_swapped_pair_flips_quadrature(tmp_path, capsys):
@@ -458,6 +475,39 @@ def test_cli_tune_swapped_pair_flips_quadrature(tmp_path, capsys):
         lead = forward[f"quad_{code}_deg"] + 90
         assert lead > 0
         assert swapped[f"quad_{code}_deg"] + 90 == pytest.approx(-lead, abs=0.01)
+
+
+def test_tune_reach_is_a_conductance_ratio(tmp_path, capsys):
+    # a conductance linear in the tail gives back the current ratio
+    write_tune(tmp_path)
+    write_tail_sweep(tmp_path, conductance=3e-3 * TAIL_SWEEP)
+    figures = run_tune(tmp_path, capsys)
+    for code, case in TUNE_CASES.items():
+        assert figures[f"reach_{code}"] == pytest.approx(
+            case["tail_max"] / (3 * case["tail"]), rel=1e-3)
+
+
+def test_tune_rejects_missing_tail_sweep(tmp_path):
+    write_tune(tmp_path)
+    (tmp_path / "tail_g.dat").unlink()
+    with pytest.raises(MeasureError, match="tail_g.dat: no such file"):
+        tune(tmp_path)
+
+
+def test_tune_rejects_tail_outside_sweep(tmp_path):
+    # the code 15 limit of 3.4 uA lies beyond a sweep that stops at 2 uA
+    write_tune(tmp_path)
+    short = TAIL_SWEEP[TAIL_SWEEP <= 2e-6]
+    write_tail_sweep(tmp_path, tail=short)
+    with pytest.raises(MeasureError, match="outside the swept"):
+        tune(tmp_path)
+
+
+def test_tune_rejects_negative_conductance(tmp_path):
+    write_tune(tmp_path)
+    write_tail_sweep(tmp_path, conductance=-loss_curve(TAIL_SWEEP))
+    with pytest.raises(MeasureError, match="not positive"):
+        tune(tmp_path)
 
 
 def test_tune_rejects_missing_q(tmp_path):
@@ -577,7 +627,8 @@ def test_cli_recovery(tmp_path, capsys, first, second, recovered, worst_pct):
     envelope = two_disturbances(first, second)
     figures = run_recovery(tmp_path, capsys, envelope, seed=11)
     assert list(figures) == ["recovered", "recovery_worst_pct", "ipk_i_na",
-                             "hold_power_up_us", "first_pct", "first_hold_us",
+                             "hold_power_up_us", "restart_hold_ratio",
+                             "first_pct", "first_hold_us",
                              "second_pct", "second_hold_us"]
     assert figures["recovered"] == recovered
     assert figures["recovery_worst_pct"] == pytest.approx(worst_pct, abs=0.01)
@@ -597,10 +648,23 @@ def test_cli_recovery_holds(tmp_path, capsys):
     assert figures["hold_power_up_us"] == pytest.approx(2.25 * period_us, abs=0.2)
     assert figures["first_hold_us"] == pytest.approx(3 * period_us, abs=0.2)
     assert figures["second_hold_us"] == pytest.approx(3 * period_us, abs=0.2)
+    assert figures["restart_hold_ratio"] == pytest.approx(3 / 2.25, rel=0.02)
 
     figures = run_recovery(tmp_path, capsys, envelope, seed=15, holds=((0, 2.25),))
     assert figures["first_hold_us"] == 0.0
     assert figures["second_hold_us"] == 0.0
+    assert figures["restart_hold_ratio"] == 0.0
+
+
+@pytest.mark.parametrize("holds, shortest", [
+    (((0, 2.25), (31, 34), (62, 63.5)), 1.5),
+    (((0, 2.25), (31, 32.5), (62, 65)), 1.5),
+])
+def test_cli_recovery_shortest_restart(tmp_path, capsys, holds, shortest):
+    # the shorter restart sets the ratio, after either disturbance
+    envelope = two_disturbances(3.0, 3.0)
+    figures = run_recovery(tmp_path, capsys, envelope, seed=15, holds=holds)
+    assert figures["restart_hold_ratio"] == pytest.approx(shortest / 2.25, rel=0.02)
 
 
 def test_cli_recovery_dead_stretch(tmp_path, capsys):

@@ -385,3 +385,53 @@ at ff_hot, 3.0 V, extracted core). The arm comparator returned C_int to its
 start level, where the tail lies above the small-signal critical tail, so no
 growth could begin again. ARM is now latched once armed (MA5) and released
 only by the next hold, so the integral path stays free to lower the trim.
+
+## 38. Code 15 without oscillation at ff_hot and 3.0 V
+With the start level at 1.1 times BIASOK less 0.325 IREF, code 15 at ff_hot and
+3.0 V never oscillated, so every tune row at code 15 went unmeasured there (tune
+at ff_hot, 3.0 V, extracted core). Its start tail lay above the small-signal
+critical tail of that corner, which sits between 830 and 860 nA (probes of the
+tune deck at code 15 with the tail read through a 0 V source). The start mirror
+ML went to 3.8u/8u and the IREF share MLI to 6.5u/8u, which puts the start tail
+at about 830 nA there. A start mirror 5% wider (4.2u/8u with the full IREF
+share) leaves the corner dead again, so the start window at code 15 and ff_hot
+is narrow.
+
+## 39. Start-up burst at code 15 and ss_cold
+At code 15 and ss_cold the start tail is about 490 nA against a settled 700 nA,
+far under the critical tail, while at ff_hot it sits just under it. The release
+also steps IO_I by about 300 nA, since the hold keeps A and B at VMID while the
+settled DC of the core lies elsewhere, so the oscillation starts at 0.6 to 0.7 of
+its target. It then grows to twice the target within eight cycles, and the fast
+attack, which acts above 1.27 times the target, sees only the last three. The
+burst peaks at 2.0 times the settled amplitude (probe of the tune deck, ss_cold,
+3.0 V, extracted core). The constant IREF terms of the loop (MOQ, the precharged
+proportional path, MLI) take a larger share of the start tail when Ib is low, so
+no pair of ML and MLI puts the start under the critical tail by the same margin
+at both corners and at both codes. The row start_peak_code_15 stays open (records
+in doc/attempts).
+
+## 40. Tail reach counted in current
+The limit of 7 Ib gave 3.7 times the settled tail at code 15, but the loss
+pair nears moderate inversion at that current, so its conductance rose only
+2.6 times. Read as conductances, as the DC-stability bound is, the reach was
+0.97 to 1.03 at code 15 even at 9 Ib (a loss pair on a forced tail swept in
+the tune deck, extracted core elsewhere). The tune bench now reads the reach
+from that sweep, and the limit went to 11 Ib (MLS 22u/4u, MTS 88u/4u), which
+keeps the largest tail under 0.81 of the bound at code 0 (taillimit,
+schematic).
+
+## 41. Oscillation stopped by a VMID step, no restart
+Once the arm was latched, nothing restarted an oscillation that a 0.1 V VMID
+step had stopped without tripping a watchdog. At code 4 and tt it stayed dead
+for about 60 us while C_int drifted down at 1 nA, then grew back to 1.42 times
+its settled amplitude, 573 nA (recovery at tt, extracted core). A second
+comparator on PF at half the arm level, enabled only once armed, now empties
+the release timer, so the oscillation restarts through the hold.
+
+## 42. Servo reset up to the release
+With the rectifier's servo held in reset for the whole hold, the DC at ZR of
+a sample with a large output offset reached the rectifier at the release as
+rectified current, which could arm the loop before the oscillation grew. The
+reset now ends when TMR passes about 0.75 V, roughly halfway through the hold,
+so the servo nulls the offset while A and B are still held.
