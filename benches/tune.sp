@@ -14,10 +14,12 @@
 
 * Loss pair on a forced tail, beside the oscillator, for the loss
 * conductance against the tail: two copies with node A 0.5 mV either side
-* of VMID on one swept tail current.
+* of VMID on one tail current, ramped through the code 0 run. A DC sweep
+* would need the operating point of the whole deck, which fails at ss_cold;
+* the ramp is slow enough that the pair follows it statically.
 VDDG  vddg  0     {vdd}
 VMG   vmg   0     {vmid}
-ITG   tgs   0     0
+ITG   tgs   0     pwl(0 0 100u 0 2.1m 8u)
 VTG   tailgp tgs  0
 FTGN  tailgn 0    VTG 1
 XLGP  vddg 0 vmg agp agp tailgp gm_loss
@@ -47,6 +49,9 @@ let iout_q = (v(io_q) - v(vmid0))/1k
 let itail = @n.xdut.xamp.xmto.nsg13_hv_nmos[ids]
 let itail_max = -i(vtll)
 wrdata tune_lo.dat iout_i iout_q itail itail_max
+let itail_g = i(vtg)
+let gloss = (i(vagn) - i(vagp))/1m
+wrdata tail_g.dat itail_g gloss
 
 * code 15
 alterparam code=15
@@ -57,12 +62,6 @@ let iout_q = (v(io_q) - v(vmid0))/1k
 let itail = @n.xdut.xamp.xmto.nsg13_hv_nmos[ids]
 let itail_max = -i(vtll)
 wrdata tune_hi.dat iout_i iout_q itail itail_max
-
-* loss conductance against the tail
-dc ITG 5n 8u 5n
-let itail_g = i(vtg)
-let gloss = (i(vagn) - i(vagp))/1m
-wrdata tail_g.dat itail_g gloss
 .endc
 
 .end

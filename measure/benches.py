@@ -15,6 +15,7 @@ from .sine import (CYCLES, Window, amplitude, crossings, cycle_amplitudes,
 CURRENT_FLOOR     = 1e-9    # A, smallest output swing taken as oscillation
 RECOVERY_BAND     = 10.0    # %, allowed amplitude error after a disturbance
 RECOVERY_CYCLES   = 10      # cycles compared before and after a disturbance
+TAIL_RAMP_FLOOR   = 1e-9    # A, the forced tail's ramp is read from here up
 
 
 def worst(values, target=None):
@@ -118,11 +119,12 @@ def settled_tails(t, tail, tail_max, win):
 
 
 def loss_conductance(directory):
-    """Loss conductance of the pair against its tail current, from the DC sweep."""
-    sweep = load(directory, "tail_g.dat", ["itail_g", "gloss"], "i-sweep")
-    tail, conductance = sweep["itail_g"], sweep["gloss"]
-    if np.any(np.diff(tail) <= 0):
-        raise MeasureError("tail sweep is not rising")
+    """Loss conductance of the pair against its tail current, from the ramp."""
+    sweep = load(directory, "tail_g.dat", ["itail_g", "gloss"])
+    ramp = sweep["itail_g"] > TAIL_RAMP_FLOOR
+    tail, conductance = sweep["itail_g"][ramp], sweep["gloss"][ramp]
+    if tail.size < 2 or np.any(np.diff(tail) <= 0):
+        raise MeasureError("tail ramp is not rising")
     if np.any(conductance <= 0):
         raise MeasureError("loss conductance is not positive")
     return tail, conductance

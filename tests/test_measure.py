@@ -402,8 +402,8 @@ def tune_record(case):
 
 
 # Loss conductance of a pair in weak to moderate inversion, rising as the
-# square root of its tail, swept as the deck sweeps it
-TAIL_SWEEP = np.arange(5e-9, 6e-6 + 1e-12, 5e-9)
+# square root of its tail, on a ramp that starts at zero as the deck's does
+TAIL_SWEEP = np.arange(0.0, 6e-6 + 1e-12, 5e-9)
 
 
 def loss_curve(tail):
@@ -412,8 +412,8 @@ def loss_curve(tail):
 
 def write_tail_sweep(directory, tail=TAIL_SWEEP, conductance=None):
     conductance = loss_curve(tail) if conductance is None else conductance
-    write_dat(directory / "tail_g.dat", tail,
-              {"itail_g": tail, "gloss": conductance}, scale="i-sweep")
+    t = np.linspace(0.0, 2.1e-3, tail.size)
+    write_dat(directory / "tail_g.dat", t, {"itail_g": tail, "gloss": conductance})
 
 
 def write_tune(directory, swap=False):
@@ -500,6 +500,13 @@ def test_tune_rejects_tail_outside_sweep(tmp_path):
     short = TAIL_SWEEP[TAIL_SWEEP <= 2e-6]
     write_tail_sweep(tmp_path, tail=short)
     with pytest.raises(MeasureError, match="outside the swept"):
+        tune(tmp_path)
+
+
+def test_tune_rejects_falling_ramp(tmp_path):
+    write_tune(tmp_path)
+    write_tail_sweep(tmp_path, tail=TAIL_SWEEP[::-1])
+    with pytest.raises(MeasureError, match="not rising"):
         tune(tmp_path)
 
 
