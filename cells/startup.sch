@@ -101,7 +101,6 @@ N 1540 470 1540 440 {}
 N 1320 440 1540 440 {}
 N 1540 440 1660 440 {}
 N 1320 530 1320 560 {}
-N 1540 530 1540 560 {}
 N 1320 560 1540 560 {}
 N 1200 560 1320 560 {}
 N 1200 500 1280 500 {}
@@ -283,7 +282,8 @@ T {x4, empties the timer} 600 1300 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 500 0 1 {name=MC2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l263 lab=VSS}
-T {C_int held at its start level until the arm} 1200 660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1540 530 0 0 {name=l264 lab=CL}
+T {C_int held at its start level until the arm, or until the arm timeout} 1200 660 0 0 0.2 0.2 {}
 
 T {Arm reset during the hold} 1880 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 420 0 0 {name=MAR w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -354,3 +354,23 @@ C {devices/lab_pin.sym} 3320 930 2 0 {name=l338 lab=VSS}
 T {strong, so SRST falls near 0.85 V of TMR, about half the hold's threshold} 3380 880 0 0 0.2 0.2 {}
 T {The rectifier's servo is reset while SRST is high and then nulls the DC at ZR for the rest of the hold, so an output offset cannot reach the arm detector at the release} 3200 1000 0 0 0.2 0.2 {}
 C {devices/opin.sym} 3500 820 0 0 {name=p12 lab=SRST}
+
+T {Arm timeout, once TMR nears VDD} 3200 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1300 0 0 {name=MTHP w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 1300 0 0 {name=l341 lab=TMR}
+C {devices/lab_pin.sym} 3320 1270 2 0 {name=l342 lab=VDD}
+C {devices/lab_pin.sym} 3320 1300 2 0 {name=l343 lab=VDD}
+C {devices/lab_pin.sym} 3320 1330 2 0 {name=l344 lab=TMRL}
+T {strong, so TMRL falls only within about 0.8 V of VDD, well after the release} 3380 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1400 0 0 {name=MTHN w=0.5u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 1400 0 0 {name=l345 lab=TMR}
+C {devices/lab_pin.sym} 3320 1370 2 0 {name=l346 lab=TMRL}
+C {devices/lab_pin.sym} 3320 1400 2 0 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} 3320 1430 2 0 {name=l348 lab=VSS}
+T {weak, under 2 uA while TMR ramps through} 3380 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1520 0 0 {name=MC3 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 1520 0 0 {name=l349 lab=TMRL}
+C {devices/lab_pin.sym} 3320 1490 2 0 {name=l350 lab=CL}
+C {devices/lab_pin.sym} 3320 1520 2 0 {name=l351 lab=VSS}
+C {devices/lab_pin.sym} 3320 1550 2 0 {name=l352 lab=LVL}
+T {in series with MC2: opens the clamp without arming, so the integral path lowers a start trim that lies above the critical tail, and the amplitude-lost watchdog stays off until a real arm} 3380 1500 0 0 0.2 0.2 {}
