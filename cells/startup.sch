@@ -355,19 +355,35 @@ T {strong, so SRST falls near 0.85 V of TMR, about half the hold's threshold} 33
 T {The rectifier's servo is reset while SRST is high and then nulls the DC at ZR for the rest of the hold, so an output offset cannot reach the arm detector at the release} 3200 1000 0 0 0.2 0.2 {}
 C {devices/opin.sym} 3500 820 0 0 {name=p12 lab=SRST}
 
-T {Arm timeout, once TMR nears VDD} 3200 1180 0 0 0.3 0.3 {}
+T {Arm timeout, about three holds after the release} 3200 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1300 0 0 {name=MT2 w=1u l=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3880 1300 0 0 {name=l361 lab=BIASOK}
+C {devices/lab_pin.sym} 3920 1270 2 0 {name=l362 lab=VDD}
+C {devices/lab_pin.sym} 3920 1300 2 0 {name=l363 lab=VDD}
+C {devices/lab_pin.sym} 3920 1330 2 0 {name=l364 lab=TMR2}
+T {an eighth of MT, 3 nA at code 4} 3980 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 1460 0 0 {name=CT2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 1430 2 0 {name=l365 lab=TMR2}
+C {devices/lab_pin.sym} 3900 1490 2 0 {name=l366 lab=VSS}
+T {0.6 pF, half the slope of TMR} 3980 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 1600 0 0 {name=MT2R w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3880 1600 0 0 {name=l367 lab=HOLD}
+C {devices/lab_pin.sym} 3920 1570 2 0 {name=l368 lab=TMR2}
+C {devices/lab_pin.sym} 3920 1600 2 0 {name=l369 lab=VSS}
+C {devices/lab_pin.sym} 3920 1630 2 0 {name=l370 lab=VSS}
+T {empties TMR2 during every hold, so the timeout counts from the release} 3980 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1300 0 0 {name=MTHP w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3280 1300 0 0 {name=l341 lab=TMR}
+C {devices/lab_pin.sym} 3280 1300 0 0 {name=l341 lab=TMR2}
 C {devices/lab_pin.sym} 3320 1270 2 0 {name=l342 lab=VDD}
 C {devices/lab_pin.sym} 3320 1300 2 0 {name=l343 lab=VDD}
 C {devices/lab_pin.sym} 3320 1330 2 0 {name=l344 lab=TMRL}
-T {strong, so TMRL falls only within about 0.8 V of VDD, well after the release} 3380 1280 0 0 0.2 0.2 {}
+T {strong, so TMRL falls only once TMR2 is within about 0.8 V of VDD} 3380 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1400 0 0 {name=MTHN w=0.5u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3280 1400 0 0 {name=l345 lab=TMR}
+C {devices/lab_pin.sym} 3280 1400 0 0 {name=l345 lab=TMR2}
 C {devices/lab_pin.sym} 3320 1370 2 0 {name=l346 lab=TMRL}
 C {devices/lab_pin.sym} 3320 1400 2 0 {name=l347 lab=VSS}
 C {devices/lab_pin.sym} 3320 1430 2 0 {name=l348 lab=VSS}
-T {weak, under 2 uA while TMR ramps through} 3380 1380 0 0 0.2 0.2 {}
+T {weak, under 2 uA while TMR2 ramps through} 3380 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1520 0 0 {name=MC3 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3280 1520 0 0 {name=l349 lab=TMRL}
 C {devices/lab_pin.sym} 3320 1490 2 0 {name=l350 lab=CL}

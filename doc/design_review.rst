@@ -566,8 +566,10 @@ each.
      - medium
      - the servo reset ends when TMR passes about 0.75 V, halfway through
        the hold, so the servo nulls the offset of the output halves while
-       A and B are still held (design failures, entry 42)
-     - locked settling and start rows over the 30 osc samples at tt
+       A and B are still held (design failures, entry 42). The DC that node
+       A's current adds at the release is not seen in the hold (R18)
+     - locked settling rows and row start_peak_mismatch over the 30 osc
+       samples at tt
    * - R16
      - The recovery deck still said that the arm clamp resets C_int, and
        the restart hold and the peak after each disturbance gate nothing
@@ -578,3 +580,48 @@ each.
        dead oscillation now restarts through the power-up sequence, whose
        peak the start-up rows hold
      - row restart_hold
+
+The fixes of R13 to R16 were given to a second reviewer who had no part in
+them, again by reading and hand calculation, before the whole sign-off run.
+Its three cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A start that never arms is never retried. ARM stays high, so the
+       amplitude-lost watchdog is off and MC2 holds C_int on its level. At
+       code 15 and ff_hot the start tail lies 0 to 30 nA under the critical
+       tail, against a spread of about 40 nA (1 sigma), so a sample can stay
+       dead for good
+     - high
+     - an arm timeout: once TMR nears VDD, MC3 in series with MC2 opens the
+       clamp without arming, so the integral path lowers the trim until the
+       oscillation grows and arms. A first cut that armed the loop instead
+       let the amplitude-lost watchdog restart the same dead start again and
+       again (design failures, entry 43)
+     - a start level forced 21% high at tt (ML 4.6u) settles in 61 cycles
+       with a peak of 1.01 (probe of the osc deck, extracted core); locked
+       settling rows over the 30 osc samples. No sample row runs code 15
+   * - R18
+     - During the hold B is pinned to VMID, so the DC that node A's current
+       puts on IO_I appears only at the release, and at code 15 and ss_cold
+       about 120 nA of it reaches the rectifier as rectified DC and can arm
+       the loop before the oscillation grows
+     - medium
+     - not in this revision; node A's DC current is nulled with the
+       outputs (architecture, section 1.4), which removes the step
+     - row start_peak_code_15 (tune at ss_cold); open item
+       start_peak_code_15
+   * - R19
+     - signoff/pending still listed the parts that this revision builds and
+       left out start_peak_code_15
+     - low
+     - brought up to date
+     - reading; the sign-off run fails on a listed row that passes

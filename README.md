@@ -9,7 +9,8 @@ capacitors (C1 = 16.1 pF, C2 = 8.0 pF), with their X resistance Rx = UT/(2 Ib)
 as the only resistance in the loop. An amplitude loop (full-wave current
 rectifier, PI integrator, loss pair across C1) holds the amplitude to a
 reference current, and a start-up block holds the core until the bias is up
-and restarts it if a node runs to a rail. The bias of both cells is
+and restarts it through the same hold if a node runs to a rail, the
+proportional path runs away or the amplitude is lost after the arm. The bias of both cells is
 (4 + code) x 25 nA of a PTAT input current.
 
 ## 1 Block diagram
@@ -110,9 +111,9 @@ hand-written SPICE.
 | exccii_b | translinear core, X1 with Z1N (k2 = 2.2), X2 to IO_I (kI = 5) and the rectifier (kR = 1.94) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
 | rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
-| amp_integrator | PI loop: 1/100 integral path (unit devices in series) clamped until the amplitude passes 0.25 of the target, proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack, PTAT feed-forward and offset, limit of 4 Ib on the trim and fast attack, watchdog on the filter node |
+| amp_integrator | PI loop: 1/100 integral path (unit devices in series), proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack, PTAT feed-forward and offset, all summed in one diode under one limit of 11 Ib on the net tail; arm detector with latch, watchdog on the filter node, amplitude-lost watchdog once armed |
 | bias_mirror | code switching and one copy of Ib for each branch |
-| startup | hold of A, B and C_int, release timer, seed, watchdog restart, clamp of C_int to its start level until armed |
+| startup | hold of A, B and C_int, release timer, seed, node watchdog, restart latch that repeats the whole hold, servo reset for the first half of the hold, clamp of C_int to its start level (0.95 BIASOK less 0.16 IREF) until the arm or the arm timeout |
 
 ## 5 Use
 
@@ -162,6 +163,7 @@ first lines of each patch say that it is a deliberate test bug.
 |---|---|---|
 | one C1 unit of the drawn array on the VSS track | cap_unit_open.patch | lvs (core configuration) |
 | Z1N mirror of exccii_b drawn with the widths of its diodes, k2 from 2.26 to 1.0, schematic and layout alike | z1n_mirror_width.patch | z1n_gain (rx bench) |
+| Z1N mirror as above, run against the model | z1n_mirror_width.patch | model_k2 (k_2 fitted by the model bench) |
 | output copy MFO of one rectifier half at half width | rectifier_half_width.patch | rectifier_offset (rect bench, 30 samples) |
 | sign of the quadrature error swapped in the measurement code | quadrature_sign.patch | the measurement tests (pytest) |
 

@@ -435,3 +435,15 @@ a sample with a large output offset reached the rectifier at the release as
 rectified current, which could arm the loop before the oscillation grew. The
 reset now ends when TMR passes about 0.75 V, roughly halfway through the hold,
 so the servo nulls the offset while A and B are still held.
+
+## 43. A mismatch sample held under the arm level
+Once the servo nulled the output offset during the hold, sample 12 of the 30
+at tt started, fell back and held 97 nA for good (osc at tt, extracted core).
+Its start trim lay just above the critical tail, the proportional path held
+the amplitude under the arm level, and C_int stayed clamped. The rectified
+DC that had reached the detector at each release before had armed such
+samples by accident. An arm timeout now opens the clamp once TMR nears VDD.
+A first cut pulled ARM low instead, which enabled the amplitude-lost
+watchdog on an amplitude under its threshold, so the oscillator restarted
+into the same dead start every 200 us (probe of the osc deck with the start
+level forced 21% high, tt). MC3 now opens the clamp without arming.
