@@ -355,17 +355,17 @@ T {strong, so SRST falls near 0.85 V of TMR, about half the hold's threshold} 33
 T {The rectifier's servo is reset while SRST is high and then nulls the DC at ZR for the rest of the hold, so an output offset cannot reach the arm detector at the release} 3200 1000 0 0 0.2 0.2 {}
 C {devices/opin.sym} 3500 820 0 0 {name=p12 lab=SRST}
 
-T {Arm timeout, about three holds after the release} 3200 1180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1300 0 0 {name=MT2 w=1u l=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Arm timeout after the release} 3200 1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1300 0 0 {name=MT2 w=1u l=52u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3880 1300 0 0 {name=l361 lab=BIASOK}
 C {devices/lab_pin.sym} 3920 1270 2 0 {name=l362 lab=VDD}
 C {devices/lab_pin.sym} 3920 1300 2 0 {name=l363 lab=VDD}
 C {devices/lab_pin.sym} 3920 1330 2 0 {name=l364 lab=TMR2}
-T {an eighth of MT, 3 nA at code 4} 3980 1280 0 0 0.2 0.2 {}
+T {0.15 of MT, 4 nA at code 4} 3980 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 1460 0 0 {name=CT2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 1430 2 0 {name=l365 lab=TMR2}
 C {devices/lab_pin.sym} 3900 1490 2 0 {name=l366 lab=VSS}
-T {0.6 pF, half the slope of TMR} 3980 1450 0 0 0.2 0.2 {}
+T {0.6 pF, the timeout falls about four holds after the release} 3980 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 1600 0 0 {name=MT2R w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3880 1600 0 0 {name=l367 lab=HOLD}
 C {devices/lab_pin.sym} 3920 1570 2 0 {name=l368 lab=TMR2}
