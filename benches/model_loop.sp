@@ -34,6 +34,10 @@ VPA   pa    0     {vmid}
 XSTART vdd 0 vmid vmid vmid 0 biasok 0 shold stmr iref ssrst startup
 VTMR  stmr  0     {vdd}
 
+* The timeout timer charges from a few nA, too little for gmin stepping to
+* find its level at ss_cold; it sits at VDD once released.
+.nodeset v(xstart.tmr2)={vdd}
+
 * ---------------------------------------------------------------------------
 * Rectifier at 200 kHz into the integrator's input diode
 * ---------------------------------------------------------------------------

@@ -552,11 +552,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1040 0 0 {name=MLT1 w=1u l=1u ng=1 m=1 model
 C {devices/lab_pin.sym} 4080 1040 0 0 {name=l_mlt1g lab=LOST}
 C {devices/lab_pin.sym} 4120 1010 2 0 {name=l_mlt1d lab=WDOG}
 C {devices/lab_pin.sym} 4120 1040 2 0 {name=l_mlt1b lab=VSS}
-C {devices/lab_pin.sym} 4120 1070 2 0 {name=l_mlt1s lab=LT}
+C {devices/lab_pin.sym} 4120 1070 2 0 {name=l_mlt1s lab=VSS}
 T {pulls the timer down while the amplitude is lost} 4180 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1160 0 0 {name=MLT2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4080 1160 0 0 {name=l_mlt2g lab=ARMN}
-C {devices/lab_pin.sym} 4120 1130 2 0 {name=l_mlt2d lab=LT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1160 0 0 {name=MLG w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4080 1160 0 0 {name=l_mlt2g lab=ARM}
+C {devices/lab_pin.sym} 4120 1130 2 0 {name=l_mlt2d lab=LOST}
 C {devices/lab_pin.sym} 4120 1160 2 0 {name=l_mlt2b lab=VSS}
 C {devices/lab_pin.sym} 4120 1190 2 0 {name=l_mlt2s lab=VSS}
-T {only once armed; the hold resets ARM and so ends the pull} 4180 1140 0 0 0.2 0.2 {}
+T {holds LOST low until the arm, so MLT1 needs no series switch, whose floating middle node stopped a recovery run at the arm; the hold resets ARM and so ends the pull} 4180 1140 0 0 0.2 0.2 {}
