@@ -64,8 +64,9 @@ f0 follows the bias.
 
 An amplitude loop (full-wave current rectifier, PI integrator and a loss pair across C1)
 holds the amplitude to the IREF input. A start-up block holds the core until the bias is
-up, releases it with a seed and restarts it if a node runs to a rail. Both cells are
-biased with (4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
+up, releases it with a seed, and repeats the whole hold if a node runs to a rail, the
+proportional path runs away or the amplitude is lost. Both cells are biased with
+(4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
 """
 
 DIAGRAM_AND_PORTS = """\

@@ -601,14 +601,18 @@ Its three cases follow.
        tail, against a spread of about 40 nA (1 sigma), so a sample can stay
        dead for good
      - high
-     - an arm timeout: once TMR nears VDD, MC3 in series with MC2 opens the
-       clamp without arming, so the integral path lowers the trim until the
+     - an arm timeout: a second timer TMR2, emptied by every hold and
+       charged more slowly than TMR to a level near VDD, opens the clamp
+       through MC3 in series with MC2 about four holds after the release,
+       without arming, so the integral path lowers the trim until the
        oscillation grows and arms. A first cut that armed the loop instead
        let the amplitude-lost watchdog restart the same dead start again and
-       again (design failures, entry 43)
-     - a start level forced 21% high at tt (ML 4.6u) settles in 61 cycles
-       with a peak of 1.01 (probe of the osc deck, extracted core); locked
-       settling rows over the 30 osc samples. No sample row runs code 15
+       again, and one on TMR itself fired during the slow growth at code 15
+       and ff_hot (design failures, entry 43)
+     - a start level forced 21% high at tt (ML 4.6u), which stays dead
+       without the timeout, settles in 125 cycles with a peak of 1.18
+       (probes of the osc deck, extracted core); locked settling rows over
+       the 30 osc samples. No sample row runs code 15
    * - R18
      - During the hold B is pinned to VMID, so the DC that node A's current
        puts on IO_I appears only at the release, and at code 15 and ss_cold

@@ -446,4 +446,9 @@ samples by accident. An arm timeout now opens the clamp once TMR nears VDD.
 A first cut pulled ARM low instead, which enabled the amplitude-lost
 watchdog on an amplitude under its threshold, so the oscillator restarted
 into the same dead start every 200 us (probe of the osc deck with the start
-level forced 21% high, tt). MC3 now opens the clamp without arming.
+level forced 21% high, tt). MC3 now opens the clamp without arming. Timed
+on TMR itself, the timeout fired about 1.4 holds after the release, during
+the slow growth of code 15 at ff_hot and 3.0 V, and raised its start-up peak
+from 1.29 to 1.77 (tune at ff_hot, 3.0 V). It now counts on its own timer
+TMR2, emptied by every hold, and opens the clamp about four holds after the
+release, where the forced start settles in 125 cycles with a peak of 1.18.
