@@ -29,60 +29,68 @@ proportional path runs away or the amplitude is lost after the arm. The bias of 
 ## 2 Results
 
 The table below gives the worst figure over the corners tt, ss_cold (ss,
-3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C) at code 4, from the whole sign-off
-run of CI on commit 0f0e25c (`signoff run signoff/thaquadexciter.toml`, its
+-40 C) and ff_hot (ff, 85 C), at code 4 and at 3.0 and 3.6 V where a row
+names both ends, from the whole sign-off run of CI on commit c7fe19d in a
+clean clone (`signoff run signoff/thaquadexciter.toml`, its
 build/signoff/thaquadexciter/spec/table.md). doc/datasheet.md gives every
-row with its typical value, and doc/model.md the Verilog-A model. The drawn core (both EX-CCCII
-cells and the C1/C2 array) runs extracted in the osc, tune, agc, drift,
-recovery and headroom benches, with every other block from its schematic;
-the Source column says which. The mismatch rows give the worst of 30
-fixed-seed samples at tt and the sample that gave it.
+row with its typical value, and doc/model.md the Verilog-A model. The drawn
+core (both EX-CCCII cells and the C1/C2 array) runs extracted in the osc,
+tune, agc, drift, recovery and headroom benches, with every other block from
+its schematic; the Source column says which. The mismatch rows give the
+worst of 30 fixed-seed samples at tt and the sample that gave it.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| f0 | 150 to 260 kHz | 169.2 kHz (215.5 at ff_hot) | ss_cold | extracted core | met |
-| f0 ratio, code 15 over code 0 | at least 3.5 | 3.74 | ss_cold | extracted core | met |
+| f0 | 150 to 260 kHz | 169.3 kHz (215.5 at ff_hot) | ss_cold | extracted core | met |
+| f0 ratio, code 15 over code 0 | at least 3.5 | 3.72 | ss_cold | extracted core | met |
 | quadrature error | within 2 deg | -0.35 deg | ff_hot | extracted core | met |
-| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 412.3 nA | ff_hot, 3.0 V | extracted core | met |
-| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 383.4 nA | ss_cold, 3.0 V | extracted core | met |
-| THD of IO_I | at most 2% | 1.04% | ff_hot | extracted core | met |
-| settling after the ramp | at most 150 cycles | 80.9 cycles | ff_hot | extracted core | met |
-| supply current, tt | at most 12 uA | 8.60 uA | tt | extracted core | met |
-| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.08% | ss_cold | extracted core | met |
-| f0, 30 samples | 150 to 260 kHz | 181.7 kHz | tt, sample 13 | extracted core | met |
+| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 387.1 nA | ss_cold, 3.0 V | extracted core | met |
+| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 382.9 nA | ss_cold, 3.0 V | extracted core | met |
+| THD of IO_I | at most 2% | 1.03% | ff_hot | extracted core | met |
+| settling after the ramp | at most 150 cycles | 69.5 cycles | ss_cold | extracted core | met |
+| supply current, tt | at most 12 uA | 8.53 uA | tt | extracted core | met |
+| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.13% | ss_cold | extracted core | met |
+| quadrature error at codes 0 and 15 | within 2 deg | -0.19 and -0.94 deg | ff_hot | extracted core | met |
+| THD of IO_I at codes 0 and 15 | at most 2% | 1.58% and 1.48% | ss_cold, ff_hot | extracted core | met |
+| settling at codes 0 and 15 | at most 150 cycles | 81.5 and 80.7 cycles | ss_cold, ff_hot | extracted core | met |
+| f0, 30 samples | 150 to 260 kHz | 181.9 kHz | tt, sample 13 | extracted core | met |
 | quadrature error, 30 samples | within 2 deg | -1.55 deg | tt, sample 27 | extracted core | met |
-| IO_I peak, 30 samples | 320 to 480 nA | 420.9 nA | tt, sample 17 | extracted core | met |
-| IO_Q peak, 30 samples | 320 to 480 nA | 363.8 nA | tt, sample 30 | extracted core | met |
+| IO_I peak, 30 samples | 320 to 480 nA | 430.5 nA | tt, sample 17 | extracted core | met |
+| IO_Q peak, 30 samples | 320 to 480 nA | 356.3 nA | tt, sample 30 | extracted core | met |
 | THD of IO_I, 30 samples | at most 2% | 1.20% | tt, sample 17 | extracted core | met |
-| settling, 30 samples | at most 150 cycles | 89.6 cycles | tt, sample 24 | extracted core | met |
+| settling, 30 samples | at most 150 cycles | 132.6 cycles | tt, sample 12 | extracted core | met |
 | Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0364 | tt | schematic | met |
 | C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00015 | tt | schematic | met |
 | rectifier offset, 30 samples | within 8% | 6.34% | tt, sample 21 | schematic | met |
-| model f0 against the extracted core, code 4 | within 3% | -1.15% | ss_cold | model | met |
-| model f0 at codes 0 and 15 (project) | within 3% | -1.17% | ss_cold, code 0 | model | met |
-| Z1N gain k2 (project) | 2.0 to 2.5 | 2.261 (2.255 at ff_hot) | ss_cold | schematic | met |
-| THD at tt (stretch) | at most 0.5% | 1.02% | tt | extracted core | missed, printed only |
-| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.31% | tt | extracted core | met |
-| start-up peak (project) | at most 1.5 | 2.40 | ff_hot, 3.6 V | extracted core | open |
-| IO_I peak at code 0 and 15 (project) | 320 to 480 nA | 340.0 and 449.8 nA | ss_cold, ff_hot | extracted core | met |
-| output DC of IO_I, 30 samples (stretch) | within 40 nA | +292.5 nA | tt, sample 17 | extracted core | missed, printed only |
+| model f0 against the extracted core, code 4 | within 3% | -1.19% | ss_cold | model | met |
+| model f0 at codes 0 and 15 (project) | within 3% | -1.34% | ss_cold, code 0 | model | met |
+| Z1N gain k2, cell and model fit (project) | 2.0 to 2.5 | 2.261 | ss_cold | schematic | met |
+| THD at tt (stretch) | at most 0.5% | 1.01% | tt | extracted core | missed, printed only |
+| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.30% | tt | extracted core | met |
+| start-up peak, code 4 (project) | at most 1.5 | 1.001 | ss_cold, 3.0 V | extracted core | met |
+| start-up peak, code 4, 30 samples (project) | at most 1.5 | 1.26 | tt, sample 1 | extracted core | met |
+| start-up peak, code 0 (project) | at most 1.5 | 1.003 | ss_cold, 3.0 V | extracted core | met |
+| start-up peak, code 15 (project) | at most 1.5 | 1.87 (1.19 at tt, 3.0 V) | ss_cold, 3.6 V | extracted core | open |
+| largest net tail over the DC-stability bound (project) | at most 1 | 0.81 | ss_cold, code 0 | schematic | met |
+| tail reach in loss conductance, codes 0 and 15 (project) | at least 1 | 1.42 and 1.11 | ff_hot | extracted core | met |
+| recovery and restart hold, codes 0, 4 and 15 (project) | recovered, hold at least 1 | 1.02 | ss_cold, code 0 | extracted core | met |
+| IO_I peak at code 0 and 15 (project) | 320 to 480 nA | 363.2 and 450.5 nA | ss_cold, ff_hot | extracted core | met |
+| output DC of IO_I, 3.0 and 3.6 V (stretch) | within 40 nA | +90.4 nA | ss_cold, 3.6 V | extracted core | missed, printed only |
+| output DC of IO_I, 30 samples (stretch) | within 40 nA | +292.1 nA | tt, sample 17 | extracted core | missed, printed only |
 | output DC of IO_Q, 30 samples (stretch) | within 40 nA | -232.3 nA | tt, sample 1 | extracted core | missed, printed only |
 
 Rows of the project's own, one for each finding of the design review, are
 listed in doc/design_review.rst, and doc/crossings.md gives the five
-crossings of the ranges (`make crossings`, run on an earlier revision with
-the same circuit). The start-up peak is unmet (1.50 to 2.40 times the
-settled amplitude against 1.5) and stands as out of reach after three
-recorded attempts (doc/attempts); the output DC and the THD at tt, both
-stretch rows, are missed. signoff/pending lists every open row and every
-part not built yet, and CI prints it. The whole run therefore ends SIGNOFF
-OPEN (every failing item is on that list), which is not a sign-off. The
-core's own configuration (signoff/core.toml: DRC, LVS and the path phase of
-the core) ends SIGNOFF PASS. On 8 cores the whole CI took 1009 s, 892 s of
-it in the two sign-off runs. A release run (`signoff run --release` on both
-configurations, same commit) ended SIGNOFF PASS for the core and SIGNOFF
-OPEN for the top, with the start-up peak alone open and recorded as out of
-reach.
+crossings of the ranges (`make crossings`, run on an earlier revision,
+before the amplitude loop of this one). The start-up peak at code 15 is
+unmet at ss_cold and at 3.6 V and stays open after three recorded attempts
+(doc/attempts); the output DC and the THD at tt, both stretch rows, are
+missed. signoff/pending lists every open row and every part not built yet,
+and CI prints it. The whole run therefore ends SIGNOFF OPEN (every failing
+item is on that list), which is not a sign-off. The core's own
+configuration (signoff/core.toml: DRC, LVS and the path phase of the core)
+ends SIGNOFF PASS. On 8 cores the whole CI took about 2000 s, 1970 s of it in
+the two sign-off runs.
 
 ## 3 Ports
 
@@ -128,8 +136,7 @@ schematic (prints f0, phase error, amplitude, THD and output DC):
 
 The run takes about four minutes on one core and prints each row with its
 verdict. Its exit status is that of `signoff sim`, which is 1 while a row is
-missed, so at present make reports an error after the figures because the
-start-up peak is open.
+missed.
 
 Run the measurement and layout-rule tests:
 
@@ -180,4 +187,4 @@ first lines of each patch say that it is a deliberate test bug.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from a whole sign-off run of 87c4c87 in a clean clone, whose figures equal those of the CI run), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core) |
+| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from the whole sign-off run of c7fe19d in a clean clone that the results table gives), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core) |

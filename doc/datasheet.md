@@ -12,10 +12,11 @@ f0 follows the bias.
 
 An amplitude loop (full-wave current rectifier, PI integrator and a loss pair across C1)
 holds the amplitude to the IREF input. A start-up block holds the core until the bias is
-up, releases it with a seed and restarts it if a node runs to a rail. Both cells are
-biased with (4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
+up, releases it with a seed, and repeats the whole hold if a node runs to a rail, the
+proportional path runs away or the amplitude is lost. Both cells are biased with
+(4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
 
-At tt and code 4 the oscillator runs at 191.39 kHz with 401.4 nA peak on IO_I and draws 8.6 uA (28.38 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the sign-off run of 87c4c87, which ended OPEN for the top and PASS for the core.
+At tt and code 4 the oscillator runs at 191.44 kHz with 400.81 nA peak on IO_I and draws 8.527 uA (28.139 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the whole sign-off run of c7fe19d in a clean clone, which ended OPEN for the top and PASS for the core.
 
 ## 2 Block diagram
 
@@ -60,41 +61,54 @@ The sign-off runs at the corners below. Every row runs at code 4 unless its cond
 
 In the osc, tune, agc, drift, recovery and headroom benches the core (both EX-CCCII cells and the C1/C2 arrays) is extracted from the layout and every other block is a schematic. The rx, pathphase, cellheadroom and rect benches place cells alone from their schematics, and capratio contains the capacitor arrays of the kit. Limit, Worst, Where, Least, Greatest and Status are printed as the sign-off gives them. Stretch rows do not stop the sign-off. The table below lists every row that is not a mismatch row.
 
-| Parameter                                                                                                   | Condition                                                                     | Limit                      | Typical (tt)                | Worst    | Where           | Least     | Greatest  | Unit   | Source         | Run  | Status           |
-|-------------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------|----------------------------|-----------------------------|----------|-----------------|-----------|-----------|--------|----------------|------|------------------|
-| Oscillation frequency at code 4 with the amplitude loop settled                                             | every corner                                                                  | at least 150, at most 260  | 191.39                      | 169.23   | ss_cold         | 169.23    | 215.47    | kHz    | extracted core | top  | met              |
-| f0 at code 15 over f0 at code 0                                                                             | every corner                                                                  | at least 3.5               | 3.7996                      | 3.7408   | ss_cold         | 3.7408    | 3.7996    |        | extracted core | top  | met              |
-| Phase of Io_Q against Io_I, less 90 degrees                                                                 | every corner                                                                  | at least -2, at most 2     | -0.26104                    | -0.34632 | ff_hot          | -0.34632  | -0.26104  | deg    | extracted core | top  | met              |
-| Peak of Io_I, settled, at both ends of the supply range                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 400.92 / 400.67             | 412.27   | ff_hot vdd=3.0  | 387.78    | 412.27    | nA     | extracted core | top  | met              |
-| Peak of Io_Q, settled, at both ends of the supply range                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 393.92 / 405.87             | 383.38   | ss_cold vdd=3.0 | 383.38    | 411.48    | nA     | extracted core | top  | met              |
-| Total harmonic distortion of Io_I with the loop settled                                                     | every corner                                                                  | at most 2                  | 1.0209                      | 1.0379   | ff_hot          | 0.98048   | 1.0379    | %      | extracted core | top  | met              |
-| Cycles after the supply ramp until the amplitude stays within 10% of its final value                        | every corner                                                                  | at most 150                | 50.688                      | 80.903   | ff_hot          | 37.361    | 80.903    | cycles | extracted core | top  | met              |
-| Mean supply current at code 4, bias and reference inputs included                                           | tt                                                                            | at most 12                 | 8.6                         | 8.6      | tt              | 8.6       | 8.6       | uA     | extracted core | top  | met              |
-| Verilog-A model f0 against the transistors at the same corner, code 4                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.96793                    | -1.1477  | ss_cold         | -1.1477   | -0.73507  | %      | model          | top  | met              |
-| The oscillator starts from the supply ramp and holds its amplitude                                          | tt                                                                            | at least 200, at most 800  | 401.4                       | 401.4    | tt              | 401.4     | 401.4     | nA     | extracted core | top  | met              |
-| The oscillator starts from the supply ramp and holds its amplitude                                          | every corner                                                                  | at least 200, at most 800  | 401.4                       | 387.78   | ss_cold         | 387.78    | 406.51    | nA     | extracted core | top  | met              |
-| Amplitude overshoot after a 10% step of the reference current                                               | every corner                                                                  | at most 25                 | 0.020001                    | 0.08165  | ss_cold         | 0.020001  | 0.08165   | %      | extracted core | top  | met              |
-| thd_typical                                                                                                 | tt                                                                            | at most 0.5                | 1.0209                      | 1.0209   | tt              | 1.0209    | 1.0209    | %      | extracted core | top  | missed (stretch) |
-| Largest f0 change from 27 C over -40 to 85 C at code 4                                                      | tt                                                                            | at most 5                  | 0.3073                      | 0.3073   | tt              | 0.3073    | 0.3073    | %      | extracted core | top  | met (stretch)    |
-| Rx x Ib / UT at the ends of the range, weak inversion kept (0.5 ideal)                                      | every corner, code 0 and 15                                                   | at least 0.4, at most 0.75 | 0.51344 / 0.5836            | 0.49751  | ff_hot code=0   | 0.49751   | 0.61631   |        | schematic      | top  | met              |
-| Z1N gain k2 of XC2, which centres f0 and sets the DC-stability bound of the loss tail                       | every corner                                                                  | at least 2, at most 2.5    | 2.2558                      | 2.2607   | ss_cold         | 2.2546    | 2.2607    |        | schematic      | top  | met              |
-| Rx x Ib / UT over temperature under the PTAT bias                                                           | tt, -40, 27 and 85 C                                                          | at least 0.4, at most 0.75 | 0.54299 / 0.53422 / 0.52982 | 0.52982  | tt temp=85      | 0.52982   | 0.54299   |        | schematic      | top  | met              |
-| Oscillation returns after node A is pulled to either rail, a 0.1 V VMID step and IREF at a tenth for 300 us | every corner                                                                  | at least 1                 | 1                           | 1        | tt              | 1         | 1         |        | extracted core | top  | met              |
-| Settled integrator level at least 0.3 V inside its range after the step                                     | every corner                                                                  | at least 0.3, at most 2.7  | 0.62626                     | 0.55691  | ff_hot          | 0.55691   | 0.69691   |        | extracted core | top  | met              |
-| Start-up envelope peak over the settled amplitude, at both ends of the supply range                         | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.8319 / 2.0973             | 2.3997   | ff_hot vdd=3.6  | 1.4956    | 2.3997    |        | extracted core | top  | missed           |
-| IO_I peak at code 0, the lowest bias, where the loop has the least proportional gain                        | every corner                                                                  | at least 320, at most 480  | 369.36                      | 339.97   | ss_cold         | 339.97    | 374       | nA     | extracted core | top  | met              |
-| IO_I peak at code 15, the highest bias                                                                      | every corner                                                                  | at least 320, at most 480  | 438.8                       | 449.78   | ff_hot          | 422.89    | 449.78    | nA     | extracted core | top  | met              |
-| Verilog-A model f0 against the transistors at code 0, the lowest bias                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.8677                     | -1.1711  | ss_cold         | -1.1711   | -0.60282  | %      | model          | top  | met              |
-| Verilog-A model f0 against the transistors at code 15, in moderate inversion                                | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | 0.16472                     | 0.4316   | ff_hot          | -0.062265 | 0.4316    | %      | model          | top  | met              |
-| Largest excursion of node A from VMID after the supply ramp                                                 | every corner                                                                  | at most 100                | 21.338                      | 26.725   | ff_hot          | 16.599    | 26.725    | mV     | extracted core | top  | met              |
-| I path against the equalized Q path at 200 kHz                                                              | every corner                                                                  | at least -1, at most 1     | -0.44492                    | -0.5533  | ff_hot          | -0.5533   | -0.373    | deg    | schematic      | top  | met              |
-| Smallest margin above saturation of every bias source outside the core                                      | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 544.7    | ss_cold vdd=3.0 | 544.7     | 545.47    | mV     | extracted core | top  | met              |
-| Smallest margin above saturation of the Y-stack sources of both cells                                       | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 135.66   | ss_cold vdd=3.6 | 135.66    | 248.7     | mV     | schematic      | top  | met              |
-| Mean of IO_I over the analysis window, 10% of the 400 nA amplitude                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | 56.128 / 84.464             | 90.763   | ss_cold vdd=3.6 | 51.079    | 90.763    | nA     | extracted core | top  | missed (stretch) |
-| Mean of IO_Q over the analysis window, 10% of the 400 nA amplitude                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | -13.18 / -38.42             | -47.217  | ss_cold vdd=3.6 | -47.217   | -5.3244   | nA     | extracted core | top  | missed (stretch) |
-| I path of the extracted core against its Q path at 200 kHz, node B driven and node A held                   | every corner                                                                  | at least -2, at most 2     | -0.065566                   | -0.10584 | ss_cold         | -0.10584  | -0.011098 | deg    | extracted core | core | met              |
+| Parameter                                                                                                                                                   | Condition                                                                     | Limit                      | Typical (tt)                | Worst    | Where           | Least     | Greatest  | Unit   | Source         | Run  | Status           |
+|-------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------|----------------------------|-----------------------------|----------|-----------------|-----------|-----------|--------|----------------|------|------------------|
+| Oscillation frequency at code 4 with the amplitude loop settled                                                                                             | every corner                                                                  | at least 150, at most 260  | 191.44                      | 169.28   | ss_cold         | 169.28    | 215.54    | kHz    | extracted core | top  | met              |
+| f0 at code 15 over f0 at code 0                                                                                                                             | every corner                                                                  | at least 3.5               | 3.7948                      | 3.72     | ss_cold         | 3.72      | 3.7973    |        | extracted core | top  | met              |
+| Phase of Io_Q against Io_I, less 90 degrees                                                                                                                 | every corner                                                                  | at least -2, at most 2     | -0.26066                    | -0.34638 | ff_hot          | -0.34638  | -0.26066  | deg    | extracted core | top  | met              |
+| Peak of Io_I, settled, at both ends of the supply range                                                                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 400.43 / 399.87             | 387.05   | ss_cold vdd=3.0 | 387.05    | 412.26    | nA     | extracted core | top  | met              |
+| Peak of Io_Q, settled, at both ends of the supply range                                                                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 393.61 / 405.23             | 382.89   | ss_cold vdd=3.0 | 382.89    | 412       | nA     | extracted core | top  | met              |
+| Total harmonic distortion of Io_I with the loop settled                                                                                                     | every corner                                                                  | at most 2                  | 1.0056                      | 1.0269   | ff_hot          | 0.96818   | 1.0269    | %      | extracted core | top  | met              |
+| Cycles after the supply ramp until the amplitude stays within 10% of its final value                                                                        | every corner                                                                  | at most 150                | 66.8                        | 69.489   | ss_cold         | 59.024    | 69.489    | cycles | extracted core | top  | met              |
+| Mean supply current at code 4, bias and reference inputs included                                                                                           | tt                                                                            | at most 12                 | 8.527                       | 8.527    | tt              | 8.527     | 8.527     | uA     | extracted core | top  | met              |
+| Verilog-A model f0 against the transistors at the same corner, code 4                                                                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -1.0048                     | -1.1864  | ss_cold         | -1.1864   | -0.77848  | %      | model          | top  | met              |
+| The oscillator starts from the supply ramp and holds its amplitude                                                                                          | tt                                                                            | at least 200, at most 800  | 400.81                      | 400.81   | tt              | 400.81    | 400.81    | nA     | extracted core | top  | met              |
+| The oscillator starts from the supply ramp and holds its amplitude                                                                                          | every corner                                                                  | at least 200, at most 800  | 400.81                      | 387.05   | ss_cold         | 387.05    | 406.89    | nA     | extracted core | top  | met              |
+| Amplitude overshoot after a 10% step of the reference current                                                                                               | every corner                                                                  | at most 25                 | 0.028093                    | 0.12571  | ss_cold         | 0.0068289 | 0.12571   | %      | extracted core | top  | met              |
+| Phase of Io_Q against Io_I, less 90 degrees, at code 0                                                                                                      | every corner                                                                  | at least -2, at most 2     | -0.11673                    | -0.1874  | ff_hot          | -0.1874   | -0.077604 | deg    | extracted core | top  | met              |
+| Phase of Io_Q against Io_I, less 90 degrees, at code 15                                                                                                     | every corner                                                                  | at least -2, at most 2     | -0.66991                    | -0.93643 | ff_hot          | -0.93643  | -0.57457  | deg    | extracted core | top  | met              |
+| Total harmonic distortion of Io_I with the loop settled, at code 0                                                                                          | every corner                                                                  | at most 2                  | 1.2044                      | 1.5776   | ss_cold         | 0.9824    | 1.5776    | %      | extracted core | top  | met              |
+| Total harmonic distortion of Io_I with the loop settled, at code 15                                                                                         | every corner                                                                  | at most 2                  | 1.3943                      | 1.4775   | ff_hot          | 1.2338    | 1.4775    | %      | extracted core | top  | met              |
+| Cycles after the supply ramp until the amplitude stays within 10% of its final value, at code 0                                                             | every corner                                                                  | at most 150                | 75.479                      | 81.505   | ss_cold         | 67.752    | 81.505    | cycles | extracted core | top  | met              |
+| Cycles after the supply ramp until the amplitude stays within 10% of its final value, at code 15                                                            | every corner                                                                  | at most 150                | 53.12                       | 80.66    | ff_hot          | 36.247    | 80.66     | cycles | extracted core | top  | met              |
+| thd_typical                                                                                                                                                 | tt                                                                            | at most 0.5                | 1.0056                      | 1.0056   | tt              | 1.0056    | 1.0056    | %      | extracted core | top  | missed (stretch) |
+| Largest f0 change from 27 C over -40 to 85 C at code 4                                                                                                      | tt                                                                            | at most 5                  | 0.30157                     | 0.30157  | tt              | 0.30157   | 0.30157   | %      | extracted core | top  | met (stretch)    |
+| Rx x Ib / UT at the ends of the range, weak inversion kept (0.5 ideal)                                                                                      | every corner, code 0 and 15                                                   | at least 0.4, at most 0.75 | 0.51344 / 0.5836            | 0.49751  | ff_hot code=0   | 0.49751   | 0.61631   |        | schematic      | top  | met              |
+| Z1N gain k2 of XC2, which centres f0 and sets the DC-stability bound of the loss tail                                                                       | every corner                                                                  | at least 2, at most 2.5    | 2.2558                      | 2.2607   | ss_cold         | 2.2546    | 2.2607    |        | schematic      | top  | met              |
+| Rx x Ib / UT over temperature under the PTAT bias                                                                                                           | tt, -40, 27 and 85 C                                                          | at least 0.4, at most 0.75 | 0.54299 / 0.53422 / 0.52982 | 0.52982  | tt temp=85      | 0.52982   | 0.54299   |        | schematic      | top  | met              |
+| Oscillation returns after node A is pulled to either rail, a 0.1 V VMID step, a 20 uA pull on IRECT that trips the filter-node watchdog and IREF at a tenth | every corner, code 0, 4 and 15                                                | at least 1                 | 1 / 1 / 1                   | 1        | tt code=0       | 1         | 1         |        | extracted core | top  | met              |
+| Shortest restart hold over the power-up hold; the rail kicks must restart, so none reads 0                                                                  | every corner, code 0, 4 and 15                                                | at least 1                 | 1.0632 / 1.1724 / 1.662     | 1.0211   | ss_cold code=0  | 1.0211    | 2.0852    |        | extracted core | top  | met              |
+| Settled integrator level at least 0.3 V inside its range after the step                                                                                     | every corner                                                                  | at least 0.3, at most 2.7  | 0.71677                     | 0.65113  | ff_hot          | 0.65113   | 0.77986   |        | extracted core | top  | met              |
+| Start-up envelope peak over the settled amplitude, at both ends of the supply range                                                                         | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.0002 / 1.0001             | 1.0007   | ss_cold vdd=3.0 | 1         | 1.0007    |        | extracted core | top  | met              |
+| Start-up envelope peak over the settled amplitude at code 0, both ends of the supply range                                                                  | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.0011 / 1.0008             | 1.0033   | ss_cold vdd=3.0 | 1.0001    | 1.0033    |        | extracted core | top  | met              |
+| Start-up envelope peak over the settled amplitude at code 15, both ends of the supply range                                                                 | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.1925 / 1.549              | 1.8667   | ss_cold vdd=3.6 | 1.1925    | 1.8667    |        | extracted core | top  | missed           |
+| Loss conductance at the largest net tail over 0.7 k2 G2, the DC-stability bound of the core                                                                 | every corner, code 0 and 15                                                   | at most 1                  | 0.79939 / 0.56794           | 0.80983  | ss_cold code=0  | 0.56221   | 0.80983   |        | schematic      | top  | met              |
+| Loss conductance at the largest net tail over three times that at the settled tail, code 0                                                                  | every corner                                                                  | at least 1                 | 1.6253                      | 1.4195   | ff_hot          | 1.4195    | 1.8537    |        | extracted core | top  | met              |
+| Loss conductance at the largest net tail over three times that at the settled tail, code 15                                                                 | every corner                                                                  | at least 1                 | 1.1178                      | 1.106    | ff_hot          | 1.106     | 1.1178    |        | extracted core | top  | met              |
+| IO_I peak at code 0, the lowest bias, where the loop has the least proportional gain                                                                        | every corner                                                                  | at least 320, at most 480  | 378.76                      | 363.17   | ss_cold         | 363.17    | 378.76    | nA     | extracted core | top  | met              |
+| IO_I peak at code 15, the highest bias                                                                                                                      | every corner                                                                  | at least 320, at most 480  | 437.38                      | 450.5    | ff_hot          | 417.83    | 450.5     | nA     | extracted core | top  | met              |
+| Verilog-A model f0 against the transistors at code 0, the lowest bias                                                                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.99688                    | -1.3388  | ss_cold         | -1.3388   | -0.79273  | %      | model          | top  | met              |
+| Verilog-A model f0 against the transistors at code 15, in moderate inversion                                                                                | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | 0.15305                     | 0.42484  | ff_hot          | -0.079104 | 0.42484   | %      | model          | top  | met              |
+| Largest excursion of node A from VMID after the supply ramp                                                                                                 | every corner                                                                  | at most 100                | 12.058                      | 12.59    | ff_hot          | 11.905    | 12.59     | mV     | extracted core | top  | met              |
+| I path against the equalized Q path at 200 kHz                                                                                                              | every corner                                                                  | at least -1, at most 1     | -0.44496                    | -0.55336 | ff_hot          | -0.55336  | -0.37304  | deg    | schematic      | top  | met              |
+| Smallest margin above saturation of every bias source outside the core                                                                                      | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 545.07   | ss_cold vdd=3.0 | 545.07    | 545.99    | mV     | extracted core | top  | met              |
+| Smallest margin above saturation of the Y-stack sources of both cells                                                                                       | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 135.66   | ss_cold vdd=3.6 | 135.66    | 248.7     | mV     | schematic      | top  | met              |
+| Z1N gain k2 of XC2 as the model fits it from the DC cell bench at code 4                                                                                    | every corner, model against the transistors of the same bench, extracted core | at least 2, at most 2.5    | 2.2561                      | 2.2611   | ss_cold         | 2.2548    | 2.2611    |        | model          | top  | met              |
+| Mean of IO_I over the analysis window, 10% of the 400 nA amplitude                                                                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | 55.708 / 84.052             | 90.352   | ss_cold vdd=3.6 | 50.728    | 90.352    | nA     | extracted core | top  | missed (stretch) |
+| Mean of IO_Q over the analysis window, 10% of the 400 nA amplitude                                                                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | -13.184 / -38.427           | -47.231  | ss_cold vdd=3.6 | -47.231   | -5.3263   | nA     | extracted core | top  | missed (stretch) |
+| I path of the extracted core against its Q path at 200 kHz, node B driven and node A held                                                                   | every corner                                                                  | at least -2, at most 2     | -0.065566                   | -0.10584 | ss_cold         | -0.10584  | -0.011098 | deg    | extracted core | core | met              |
 
-The sign-off reports these rows as missed: thd_typical (1.0209% at tt), start_peak (2.3997 at ff_hot vdd=3.6), output_dc_i (90.763 nA at ss_cold vdd=3.6), output_dc_q (-47.217 nA at ss_cold vdd=3.6), output_dc_i_mismatch (292.47 nA at tt sample 17), output_dc_q_mismatch (-232.27 nA at tt sample 1).
+The sign-off reports these rows as missed: thd_typical (1.0056% at tt), start_peak_code_15 (1.8667 at ss_cold vdd=3.6), output_dc_i (90.352 nA at ss_cold vdd=3.6), output_dc_q (-47.231 nA at ss_cold vdd=3.6), output_dc_i_mismatch (292.13 nA at tt sample 17), output_dc_q_mismatch (-232.27 nA at tt sample 1).
 
 ## 5 Typical curves
 
@@ -102,7 +116,7 @@ The waveforms come from the osc bench at tt on the extracted core. The supply ra
 
 ![IO_I and IO_Q at tt](datasheet_waves.png)
 
-The spectrum of IO_I is taken over the last 20 whole cycles of the same run. At tt the sign-off gives a THD of 1.0209% on IO_I and a quadrature error of -0.26104 deg.
+The spectrum of IO_I is taken over the last 20 whole cycles of the same run. At tt the sign-off gives a THD of 1.0056% on IO_I and a quadrature error of -0.26066 deg.
 
 ![Spectrum of IO_I at tt](datasheet_spectrum.png)
 
@@ -114,20 +128,21 @@ The histograms show the 30 fixed-seed mismatch samples of the osc bench at tt on
 
 The spreads of Rx and of C1/C2 are judged on sigma/mean, and every other mismatch row sample by sample. The table below lists every mismatch row.
 
-| Parameter                                                                         | Condition                      | Limit                     | Typical (tt) | Worst      | Where                        | Least      | Greatest   | Unit   | Source         | Run | Status           |
-|-----------------------------------------------------------------------------------|--------------------------------|---------------------------|--------------|------------|------------------------------|------------|------------|--------|----------------|-----|------------------|
-| Spread of X resistance at code 4, bias mirror included                            | sigma/mean of 30 samples at tt | at most 0.04              | 0.036368     | 0.036368   | tt, sigma/mean of 30 samples | 0.036368   | 0.036368   |        | schematic      | top | met              |
-| Spread of the C1 to C2 ratio of the unit arrays                                   | sigma/mean of 30 samples at tt | at most 0.005             | 0.00015447   | 0.00015447 | tt, sigma/mean of 30 samples | 0.00015447 | 0.00015447 |        | schematic      | top | met              |
-| Error of the rectified mean at the nominal input amplitude, every sample          | 30 samples at tt               | at least -8, at most 8    | per sample   | 6.3399     | tt sample 21                 | 1.6022     | 6.3399     | %      | schematic      | top | met              |
-| f0 at code 4 in every mismatch sample of the whole oscillator                     | 30 samples at tt               | at least 150, at most 260 | per sample   | 181.72     | tt sample 13                 | 181.72     | 195.67     | kHz    | extracted core | top | met              |
-| Quadrature error in every mismatch sample of the whole oscillator                 | 30 samples at tt               | at least -2, at most 2    | per sample   | -1.5497    | tt sample 27                 | -1.5497    | 0.57779    | deg    | extracted core | top | met              |
-| Peak of Io_I, settled, in every mismatch sample of the whole oscillator           | 30 samples at tt               | at least 320, at most 480 | per sample   | 420.87     | tt sample 17                 | 384.84     | 420.87     | nA     | extracted core | top | met              |
-| Peak of Io_Q, settled, in every mismatch sample of the whole oscillator           | 30 samples at tt               | at least 320, at most 480 | per sample   | 363.81     | tt sample 30                 | 363.81     | 431.53     | nA     | extracted core | top | met              |
-| THD of Io_I, settled, in every mismatch sample of the whole oscillator            | 30 samples at tt               | at most 2                 | per sample   | 1.1988     | tt sample 17                 | 0.9166     | 1.1988     | %      | extracted core | top | met              |
-| Settling after the supply ramp in every mismatch sample of the whole oscillator   | 30 samples at tt               | at most 150               | per sample   | 89.634     | tt sample 24                 | 30.216     | 89.634     | cycles | extracted core | top | met              |
-| Settled integrator level at least 0.3 V inside its range in every mismatch sample | 30 samples at tt               | at least 0.3, at most 2.7 | per sample   | 0.57717    | tt sample 19                 | 0.57717    | 0.66099    | V      | extracted core | top | met              |
-| Mean of IO_I in every mismatch sample                                             | 30 samples at tt               | at least -40, at most 40  | per sample   | 292.47     | tt sample 17                 | -108.26    | 292.47     | nA     | extracted core | top | missed (stretch) |
-| Mean of IO_Q in every mismatch sample                                             | 30 samples at tt               | at least -40, at most 40  | per sample   | -232.27    | tt sample 1                  | -232.27    | 87.513     | nA     | extracted core | top | missed (stretch) |
+| Parameter                                                                            | Condition                      | Limit                     | Typical (tt) | Worst      | Where                        | Least      | Greatest   | Unit   | Source         | Run | Status           |
+|--------------------------------------------------------------------------------------|--------------------------------|---------------------------|--------------|------------|------------------------------|------------|------------|--------|----------------|-----|------------------|
+| Spread of X resistance at code 4, bias mirror included                               | sigma/mean of 30 samples at tt | at most 0.04              | 0.036368     | 0.036368   | tt, sigma/mean of 30 samples | 0.036368   | 0.036368   |        | schematic      | top | met              |
+| Spread of the C1 to C2 ratio of the unit arrays                                      | sigma/mean of 30 samples at tt | at most 0.005             | 0.00015447   | 0.00015447 | tt, sigma/mean of 30 samples | 0.00015447 | 0.00015447 |        | schematic      | top | met              |
+| Error of the rectified mean at the nominal input amplitude, every sample             | 30 samples at tt               | at least -8, at most 8    | per sample   | 6.3381     | tt sample 21                 | 1.6009     | 6.3381     | %      | schematic      | top | met              |
+| f0 at code 4 in every mismatch sample of the whole oscillator                        | 30 samples at tt               | at least 150, at most 260 | per sample   | 181.85     | tt sample 13                 | 181.85     | 195.79     | kHz    | extracted core | top | met              |
+| Quadrature error in every mismatch sample of the whole oscillator                    | 30 samples at tt               | at least -2, at most 2    | per sample   | -1.55      | tt sample 27                 | -1.55      | 0.57872    | deg    | extracted core | top | met              |
+| Peak of Io_I, settled, in every mismatch sample of the whole oscillator              | 30 samples at tt               | at least 320, at most 480 | per sample   | 430.47     | tt sample 17                 | 378.13     | 430.47     | nA     | extracted core | top | met              |
+| Peak of Io_Q, settled, in every mismatch sample of the whole oscillator              | 30 samples at tt               | at least 320, at most 480 | per sample   | 356.33     | tt sample 30                 | 356.33     | 431.89     | nA     | extracted core | top | met              |
+| THD of Io_I, settled, in every mismatch sample of the whole oscillator               | 30 samples at tt               | at most 2                 | per sample   | 1.1954     | tt sample 17                 | 0.90413    | 1.1954     | %      | extracted core | top | met              |
+| Settling after the supply ramp in every mismatch sample of the whole oscillator      | 30 samples at tt               | at most 150               | per sample   | 132.57     | tt sample 12                 | 23.826     | 132.57     | cycles | extracted core | top | met              |
+| Start-up envelope peak over the settled amplitude at code 4 in every mismatch sample | 30 samples at tt               | at most 1.5               | per sample   | 1.2622     | tt sample 1                  | 1          | 1.2622     |        | extracted core | top | met              |
+| Settled integrator level at least 0.3 V inside its range in every mismatch sample    | 30 samples at tt               | at least 0.3, at most 2.7 | per sample   | 0.68284    | tt sample 13                 | 0.68284    | 0.74004    | V      | extracted core | top | met              |
+| Mean of IO_I in every mismatch sample                                                | 30 samples at tt               | at least -40, at most 40  | per sample   | 292.13     | tt sample 17                 | -108.57    | 292.13     | nA     | extracted core | top | missed (stretch) |
+| Mean of IO_Q in every mismatch sample                                                | 30 samples at tt               | at least -40, at most 40  | per sample   | -232.27    | tt sample 1                  | -232.27    | 87.466     | nA     | extracted core | top | missed (stretch) |
 
 ## 7 Output DC
 
@@ -135,11 +150,11 @@ The output DC is the mean of each output over the analysis window of the osc ben
 
 | Corner  | IO_I at 3.0 V (nA) | IO_I at 3.6 V (nA) | IO_Q at 3.0 V (nA) | IO_Q at 3.6 V (nA) |
 |---------|--------------------|--------------------|--------------------|--------------------|
-| tt      | +56.128            | +84.464            | -13.18             | -38.42             |
-| ss_cold | +63.825            | +90.763            | -24.284            | -47.217            |
-| ff_hot  | +51.079            | +84.253            | -5.3244            | -37.328            |
+| tt      | +55.708            | +84.052            | -13.184            | -38.427            |
+| ss_cold | +63.431            | +90.352            | -24.293            | -47.231            |
+| ff_hot  | +50.728            | +83.926            | -5.3263            | -37.329            |
 
-Over the 30 mismatch samples at tt the output DC spreads IO_I from -108.26 to 292.47 nA and IO_Q from -232.27 to 87.513 nA.
+Over the 30 mismatch samples at tt the output DC spreads IO_I from -108.57 to 292.13 nA and IO_Q from -232.27 to 87.466 nA.
 
 ## 8 f0 against supply and temperature
 
@@ -147,11 +162,11 @@ The table gives f0 of the osc bench on the extracted core at each corner and sup
 
 | Corner  | Temperature (C) | f0 at 3.0 V (kHz) | f0 at 3.3 V (kHz) | f0 at 3.6 V (kHz) | f0 code 15 / code 0 |
 |---------|-----------------|-------------------|-------------------|-------------------|---------------------|
-| tt      | 27              | 187.83            | 191.39            | 195.2             | 3.7996              |
-| ss_cold | -40             | 169.23            | not run           | 177.16            | 3.7408              |
-| ff_hot  | 85              | 207.97            | not run           | 215.47            | 3.7974              |
+| tt      | 27              | 187.88            | 191.44            | 195.26            | 3.7948              |
+| ss_cold | -40             | 169.28            | not run           | 177.21            | 3.72                |
+| ff_hot  | 85              | 208.04            | not run           | 215.54            | 3.7973              |
 
-The drift bench runs the oscillator at tt and 3.3 V at -40, 27 and 85 C under the PTAT bias, where f0 is 190.8, 191.39 and 191.27 kHz. The largest change from 27 C is 0.3073%.
+The drift bench runs the oscillator at tt and 3.3 V at -40, 27 and 85 C under the PTAT bias, where f0 is 190.87, 191.44 and 191.32 kHz. The largest change from 27 C is 0.30157%.
 
 ## 9 f0 against code
 
@@ -190,13 +205,9 @@ The items below are open in this revision. CI prints them with every sign-off ru
 
 These rows of the sign-off are not met yet:
 
-- Start-up envelope peak over the settled amplitude, at both ends of the supply range (row start_peak). Start-up envelope peak 1.50 to 2.40 times the settled amplitude over the three corners and both supplies (osc, extracted core) against 1.5, out of reach after three recorded attempts (records in doc/attempts, design failure notes 22, 26 and 29): a start trim that avoids the peak at code 4 lies too close to the critical tail at code 15 and in slow mismatch samples.
+- Start-up envelope peak over the settled amplitude at code 15, both ends of the supply range (row start_peak_code_15). Start-up envelope peak at code 15 1.52 to 1.87 times the settled amplitude at ss_cold, at tt 3.6 V and at ff_hot 3.6 V (tune, extracted core; 1.18 and 1.29 at tt and ff_hot 3.0 V) against 1.5, after three recorded attempts (doc/attempts, start_peak_code_15_1 to 3; design failures, entries 38, 39 and 43): the start trim would need a term that scales with the code and falls with temperature, and the step at the release follows node A's DC current, which the outputs revision nulls.
 
 These parts of the project are not built yet:
 
 - THD of IO_I 1.02% at tt against the 0.5% stretch row: the cause is the rectifier input kicking back into the I mirror of exccii_b (design failure notes, entry 31); the input buffer that removes it moves the I path 2.2 degrees against the Q replica, which is drawn in the core, so it is not built.
-- The proportional sink sits outside the tail limiter, so the tail can pass the DC-stability bound at code 0 and in the rail-to-rail state (design review, sixth table, R7).
-- A restart by the filter-node watchdog holds for only a few microseconds and does not reset the rectifier servo (design review, sixth table, R9).
-- The trim limiter MLIM sits in series with MT and the fast attack and runs in weak inversion, so it softens both (start trim 190 instead of 250 nA at code 4) and the fast attack acts near 2.2 times the target (design review, seventh table, R11).
-- The start level follows the bias and not the settled trim, so at code 15 the start-up burst reaches 2.7 to 3 times the target and settles in about 200 cycles at ff_hot (probe of the tune deck at code 15, extracted core); no row runs the start-up at codes 0 and 15 (design review, seventh table, R12).
 - Stretch rows output_dc_i and output_dc_q missed: 51 to 91 nA on IO_I and down to -47 nA on IO_Q over the three corners and both supplies with nominal devices and -108 to +292 nA (IO_I) and -232 to +88 nA (IO_Q) over the 30 samples at tt (osc, extracted core); not worked on in this revision.
