@@ -83,7 +83,8 @@ Rows of the project's own, one for each finding of the design review, are
 listed in doc/design_review.rst, and doc/crossings.md gives the five
 crossings of the ranges (`make crossings`, run on c7fe19d, every row met). The start-up peak at code 15 is
 unmet at ss_cold and at 3.6 V and stays open after three recorded attempts
-(doc/attempts); the output DC and the THD at tt, both stretch rows, are
+(doc/attempts; doc/startup_codes.png shows the envelopes at codes 0, 4 and
+15); the output DC and the THD at tt, both stretch rows, are
 missed. signoff/pending lists every open row and every part not built yet,
 and CI prints it. The whole run therefore ends SIGNOFF OPEN (every failing
 item is on that list), which is not a sign-off. The core's own
@@ -186,4 +187,4 @@ first lines of each patch say that it is a deliberate test bug.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from the whole sign-off run of c7fe19d in a clean clone that the results table gives), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core) |
+| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from the whole sign-off run of c7fe19d in a clean clone that the results table gives), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core), startup_codes.png (written by plot_startup.py from the osc and tune runs of the same run as the datasheet) |
