@@ -555,8 +555,8 @@ C {devices/lab_pin.sym} 4120 1040 2 0 {name=l_mlt1b lab=VSS}
 C {devices/lab_pin.sym} 4120 1070 2 0 {name=l_mlt1s lab=VSS}
 T {pulls the timer down while the amplitude is lost} 4180 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1160 0 0 {name=MLG w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4080 1160 0 0 {name=l_mlt2g lab=ARM}
-C {devices/lab_pin.sym} 4120 1130 2 0 {name=l_mlt2d lab=LOST}
-C {devices/lab_pin.sym} 4120 1160 2 0 {name=l_mlt2b lab=VSS}
-C {devices/lab_pin.sym} 4120 1190 2 0 {name=l_mlt2s lab=VSS}
+C {devices/lab_pin.sym} 4080 1160 0 0 {name=l_mlgg lab=ARM}
+C {devices/lab_pin.sym} 4120 1130 2 0 {name=l_mlgd lab=LOST}
+C {devices/lab_pin.sym} 4120 1160 2 0 {name=l_mlgb lab=VSS}
+C {devices/lab_pin.sym} 4120 1190 2 0 {name=l_mlgs lab=VSS}
 T {holds LOST low until the arm, so MLT1 needs no series switch, whose floating middle node stopped a recovery run at the arm; the hold resets ARM and so ends the pull} 4180 1140 0 0 0.2 0.2 {}

@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 3280 900 0 0 {name=l335 lab=TMR}
 C {devices/lab_pin.sym} 3320 870 2 0 {name=l336 lab=SRST}
 C {devices/lab_pin.sym} 3320 900 2 0 {name=l337 lab=VSS}
 C {devices/lab_pin.sym} 3320 930 2 0 {name=l338 lab=VSS}
-T {strong, so SRST falls near 0.85 V of TMR, about half the hold's threshold} 3380 880 0 0 0.2 0.2 {}
+T {strong, so SRST falls near 0.75 V of TMR at ss_cold, about half the hold's threshold} 3380 880 0 0 0.2 0.2 {}
 T {The rectifier's servo is reset while SRST is high and then nulls the DC at ZR for the rest of the hold, so an output offset cannot reach the arm detector at the release} 3200 1000 0 0 0.2 0.2 {}
 C {devices/opin.sym} 3500 820 0 0 {name=p12 lab=SRST}
 
