@@ -38,7 +38,7 @@ CURRENT_FLOOR = 1e-9
 
 # The netlist column of values.csv reads "schematic" for every row, but the
 # core runs extracted in these benches, so the source is taken from the bench.
-EXTRACTED = {"osc", "tune", "agc", "drift", "recovery", "headroom"}
+EXTRACTED = {"osc", "osc_hi", "tune", "agc", "drift", "recovery", "headroom"}
 SCHEMATIC = {"rx", "pathphase", "cellheadroom", "rect", "capratio", "taillimit"}
 
 HISTOGRAMS = [
