@@ -18,7 +18,15 @@ ILT   ltail 0     300n
 * ---------------------------------------------------------------------------
 * Integrator with the top level's loss pair as its tail load
 * ---------------------------------------------------------------------------
-XAMP  vdd 0 ibi iff irect iref tail cint arm 0 wdog amp_integrator
+* BOFF low turns the start share of the fast attack off, and CODE3 low the
+* start boost of codes 8 to 15, both parts of the start-up that the model
+* leaves out
+XAMP  vdd 0 ibi iff irect iref tail cint arm 0 wdog 0 0 amp_integrator
+* With BOFF and CODE3 low, nodes of the start boost and of the start share
+* of the fast attack are left high-impedance, and the DC sweeps below then
+* landed on a wrong point now and then (4 of 1960 points at code 15 and tt);
+* 1 Tohm from every node to ground (1 pA at 1 V) keeps them on the right one
+.options rshunt=1e12
 XCINT cint  0     cap_cmim w=38u l=38u m=1
 IRS   irect 0     dc {irect} ac 1
 IREF  vdd   iref  100n
@@ -31,7 +39,7 @@ VPA   pa    0     {vmid}
 
 * start-up block for its start level, held released with the core's nodes
 * at VMID, so that only BIASOK and IREF set LVL
-XSTART vdd 0 vmid vmid vmid 0 biasok 0 shold stmr iref ssrst startup
+XSTART vdd 0 vmid vmid vmid 0 biasok 0 shold stmr iref ssrst code3 sboff startup
 VTMR  stmr  0     {vdd}
 
 * The timeout timer charges from a few nA, too little for gmin stepping to

@@ -8,7 +8,9 @@
 
 * Gear with reltol 1e-4 is needed in some mismatch samples, where the default
 * stops on a timestep too small during the start-up burst.
-.options method=gear reltol=1e-4
+* 1 Tohm from every node to ground (1 pA at 1 V) keeps ngspice from stopping
+* with 'timestep too small', as it did in the recovery run at ss_cold, code 0
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save vsup#branch v(io_i) v(io_q) v(vmid0) v(xdut.a) v(xdut.cint)

@@ -6,7 +6,9 @@
 .include harness.spice
 .param vdd=3.3 vmid=1.65 code=15 iref=100n
 
-.options method=gear reltol=1e-4
+* 1 Tohm from every node to ground (1 pA at 1 V) keeps ngspice from stopping
+* with 'timestep too small', as it did in the recovery run at ss_cold, code 0
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * 0.8 ms holds 150 cycles of settling and the analysis window after them at
 * the lowest f0 of code 15 (about 600 kHz at ss_cold).

@@ -47,7 +47,9 @@ BPL   xdut.irect 0  i=v(pull)*20u
 * IREF falls to a tenth for the dip time (300 us at code 4), which drives
 * the loop to its largest tail, and then returns.
 
-.options method=gear reltol=1e-4
+* 1 Tohm from every node to ground (1 pA at 1 V) keeps ngspice from stopping
+* with 'timestep too small', as it did in the recovery run at ss_cold, code 0
+.options method=gear reltol=1e-4 rshunt=1e12
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tkickh={tkickh}

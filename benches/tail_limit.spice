@@ -19,7 +19,9 @@ XLBRL ibrl ibrl 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1
 XLOKL biasokl biasokl vdd vdd sg13_hv_pmos w=4u l=8u ng=1 m=1
 
 XSRCL irectl vdd 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
-XAMPL vdd 0 ibil iffl irectl irefl taill vdd arml 0 wdogl amp_integrator
+* BOFF high: the start share of the fast attack on and the start boost off,
+* which gives the largest tail
+XAMPL vdd 0 ibil iffl irectl irefl taill vdd arml 0 wdogl vdd code3 amp_integrator
 IREFL vdd    irefl {iref}
 RREFL vdd    irefl 1g
 RARML arml   0     1g

@@ -10,7 +10,9 @@
 * Gear at reltol 1e-4, as in the osc deck: trapezoidal integration rang on
 * the supply node at the arm, when it was still a latch, and stopped with a
 * timestep too small.
-.options method=gear reltol=1e-4
+* 1 Tohm from every node to ground (1 pA at 1 V) keeps ngspice from stopping
+* with 'timestep too small', as it did in the recovery run at ss_cold, code 0
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * Loss pair on a forced tail, beside the oscillator, for the loss
 * conductance against the tail: two copies with node A 0.5 mV either side

@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 1980 520 0 0 {name=l48 lab=PF}
 C {devices/lab_pin.sym} 2140 520 2 0 {name=l50 lab=VSS}
 T {Kp = 2, crossover near f0/17; at Kp = 1 the loop wandered at code 15, where MT gives five times the integral gain of code 4} 2040 710 0 0 0.2 0.2 {}
 
-T {Fast attack above 2 x IREF, 1.27 x the settled peak} 700 -250 0 0 0.3 0.3 {}
+T {Fast attack above 2 x IREF, 1.27 x the settled peak, and above 1.19 x IREF while BOFF is high} 700 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 80 0 0 {name=MF1 w=25u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 840 80 2 0 {name=l54 lab=VDD}
 T {Irect/2} 760 -50 0 0 0.2 0.2 {}
@@ -336,7 +336,7 @@ T {conducts only above threshold, short L for a fast node} 1020 670 0 0 0.2 0.2 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 520 0 0 {name=MF4 w=2.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1360 520 2 0 {name=l66 lab=VSS}
 C {devices/lab_wire.sym} 1300 400 0 0 {name=l63 lab=SUM}
-T {gain 20 on the excess over 2 x IREF} 1280 650 0 0 0.2 0.2 {}
+T {gain 20 on the excess over the threshold} 1280 650 0 0 0.2 0.2 {}
 
 T {Offset source for a two-sided trim} 2300 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2360 80 0 1 {name=MO1 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -535,7 +535,7 @@ N 1220 1350 1220 1380 {}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l523 lab=VSS}
 T {arm latch: once armed, ARM stays low until the next hold pulls it up through MAR, so a collapse of the amplitude leaves the integral path free to restart the growth} 1160 1420 0 0 0.2 0.2 {}
 
-T {Amplitude-lost watchdog: once armed, an amplitude under 0.125 of its target empties the release timer, so a dead oscillation restarts through the hold} 4000 680 0 0 0.3 0.3 {}
+T {Amplitude-lost watchdog: once armed, an amplitude under 0.125 of its target empties the release timer, so a dead oscillation restarts through the hold. At codes 8 to 15 the start boost takes its place once BOFF has fallen, because a start that the boost holds under this level would restart into the same start} 4000 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4100 800 0 0 {name=MAL2 w=0.75u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4080 800 0 0 {name=l_mal2g lab=PREF}
 C {devices/lab_pin.sym} 4120 770 2 0 {name=l_mal2s lab=VDD}
@@ -550,7 +550,7 @@ C {devices/lab_pin.sym} 4120 950 2 0 {name=l_mal1s lab=VSS}
 T {filtered Irect/10 as MA1, small so PF keeps its pole} 4180 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4100 1040 0 0 {name=MLT1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4080 1040 0 0 {name=l_mlt1g lab=LOST}
-C {devices/lab_pin.sym} 4120 1010 2 0 {name=l_mlt1d lab=WDOG}
+C {devices/lab_pin.sym} 4120 1010 2 0 {name=l_mlt1d lab=LW}
 C {devices/lab_pin.sym} 4120 1040 2 0 {name=l_mlt1b lab=VSS}
 C {devices/lab_pin.sym} 4120 1070 2 0 {name=l_mlt1s lab=VSS}
 T {pulls the timer down while the amplitude is lost} 4180 1020 0 0 0.2 0.2 {}
@@ -560,3 +560,80 @@ C {devices/lab_pin.sym} 4120 1130 2 0 {name=l_mlgd lab=LOST}
 C {devices/lab_pin.sym} 4120 1160 2 0 {name=l_mlgb lab=VSS}
 C {devices/lab_pin.sym} 4120 1190 2 0 {name=l_mlgs lab=VSS}
 T {holds LOST low until the arm, so MLT1 needs no series switch, whose floating middle node stopped a recovery run at the arm; the hold resets ARM and so ends the pull} 4180 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1450 0 0 {name=MBS w=0.5u l=57u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4480 1450 0 0 {name=l921 lab=IB}
+C {devices/lab_pin.sym} 4520 1420 2 0 {name=l922 lab=VDD}
+C {devices/lab_pin.sym} 4520 1450 2 0 {name=l923 lab=VDD}
+C {devices/lab_pin.sym} 4520 1480 2 0 {name=l924 lab=BD}
+T {0.0175 IB, 2.5 nA at code 15, so the boost ends at Irect = 0.5 IREF there} 4580 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 1610 0 0 {name=MBA w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4480 1610 0 0 {name=l925 lab=PF}
+C {devices/lab_pin.sym} 4520 1580 2 0 {name=l926 lab=BD}
+C {devices/lab_pin.sym} 4520 1610 2 0 {name=l927 lab=VSS}
+C {devices/lab_pin.sym} 4520 1640 2 0 {name=l928 lab=VSS}
+T {filtered Irect/20, half of MP2 so PF keeps its pole} 4580 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 1610 0 0 {name=MBD w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4680 1610 0 0 {name=l929 lab=BD}
+C {devices/lab_pin.sym} 4720 1580 2 0 {name=l930 lab=BD}
+C {devices/lab_pin.sym} 4720 1610 2 0 {name=l931 lab=VSS}
+C {devices/lab_pin.sym} 4720 1640 2 0 {name=l932 lab=VSS}
+T {diode of the shortfall} 4780 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 1610 0 0 {name=MBM w=36u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4880 1610 0 0 {name=l933 lab=BD}
+C {devices/lab_pin.sym} 4920 1580 2 0 {name=l934 lab=LD}
+C {devices/lab_pin.sym} 4920 1610 2 0 {name=l935 lab=VSS}
+C {devices/lab_pin.sym} 4920 1640 2 0 {name=l936 lab=BE}
+T {x36 out of LD; the rectifier keeps PF at about a fifth of its target with no signal, so the boost reaches about 50 nA there at code 15, 200 nA of tail} 4980 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 1770 0 0 {name=MBE w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4880 1770 0 0 {name=l937 lab=CODE3}
+C {devices/lab_pin.sym} 4920 1740 2 0 {name=l938 lab=BE}
+C {devices/lab_pin.sym} 4920 1770 2 0 {name=l939 lab=VSS}
+C {devices/lab_pin.sym} 4920 1800 2 0 {name=l940 lab=VSS}
+T {switch} 4980 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 1770 0 0 {name=MBG w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4680 1770 0 0 {name=l941 lab=BOFF}
+C {devices/lab_pin.sym} 4720 1740 2 0 {name=l942 lab=BD}
+C {devices/lab_pin.sym} 4720 1770 2 0 {name=l943 lab=VSS}
+C {devices/lab_pin.sym} 4720 1800 2 0 {name=l944 lab=VSS}
+T {holds the boost off in the hold and about one hold after it} 4780 1750 0 0 0.2 0.2 {}
+T {Start boost at codes 8 to 15} 4400 1300 0 0 0.3 0.3 {}
+T {Under half its target at code 15 the net tail falls in proportion to the shortfall, so a part whose start trim lies above its critical tail still grows; at the settled amplitude the boost takes nothing} 4400 1880 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 4300 1960 0 0 {name=p12 lab=BOFF}
+C {devices/ipin.sym} 4300 2020 0 0 {name=p13 lab=CODE3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 900 0 0 {name=MLP w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5880 900 0 0 {name=l945 lab=C3N}
+C {devices/lab_pin.sym} 5920 870 2 0 {name=l946 lab=WDOG}
+C {devices/lab_pin.sym} 5920 900 2 0 {name=l947 lab=VSS}
+C {devices/lab_pin.sym} 5920 930 2 0 {name=l948 lab=LW}
+T {passes the pull at codes 0 to 7} 5980 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 1060 0 0 {name=MLB w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5880 1060 0 0 {name=l949 lab=BOFF}
+C {devices/lab_pin.sym} 5920 1030 2 0 {name=l950 lab=WDOG}
+C {devices/lab_pin.sym} 5920 1060 2 0 {name=l951 lab=VSS}
+C {devices/lab_pin.sym} 5920 1090 2 0 {name=l952 lab=LW}
+T {and at every code until BOFF falls} 5980 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 1220 0 0 {name=MCP w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5880 1220 0 0 {name=l953 lab=CODE3}
+C {devices/lab_pin.sym} 5920 1190 2 0 {name=l954 lab=VDD}
+C {devices/lab_pin.sym} 5920 1220 2 0 {name=l955 lab=VDD}
+C {devices/lab_pin.sym} 5920 1250 2 0 {name=l956 lab=C3N}
+T {inverter of the static CODE3, no static current; an NMOS pass pulls WDOG fully low, which a PMOS pass could not} 5980 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 1380 0 0 {name=MCN w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5880 1380 0 0 {name=l957 lab=CODE3}
+C {devices/lab_pin.sym} 5920 1350 2 0 {name=l958 lab=C3N}
+C {devices/lab_pin.sym} 5920 1380 2 0 {name=l959 lab=VSS}
+C {devices/lab_pin.sym} 5920 1410 2 0 {name=l960 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 100 0 0 {name=MF1B w=17u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6380 100 0 0 {name=l961 lab=IRECT}
+C {devices/lab_pin.sym} 6420 70 2 0 {name=l962 lab=VDD}
+C {devices/lab_pin.sym} 6420 100 2 0 {name=l963 lab=VDD}
+C {devices/lab_pin.sym} 6420 130 2 0 {name=l964 lab=FB}
+T {0.34 Irect, with MF1 0.84 Irect: the threshold falls to 1.19 x IREF, under the settled peak of pi/2 IREF} 6480 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6400 260 0 0 {name=MFB w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6380 260 0 0 {name=l965 lab=BOFF}
+C {devices/lab_pin.sym} 6420 230 2 0 {name=l966 lab=FB}
+C {devices/lab_pin.sym} 6420 260 2 0 {name=l967 lab=VSS}
+C {devices/lab_pin.sym} 6420 290 2 0 {name=l968 lab=FA}
+T {switch, on while BOFF is high} 6480 240 0 0 0.2 0.2 {}
+T {Start share of the fast attack} 6300 -60 0 0 0.3 0.3 {}
+T {In the hold and about one hold after the release it catches the burst of a part whose start tail lies far under its critical tail; once BOFF falls the threshold is back above the settled peak, so the settled loop never sees the fast attack} 6300 380 0 0 0.2 0.2 {}

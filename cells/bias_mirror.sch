@@ -258,3 +258,16 @@ T {PMOS turn} 1480 300 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 250 0 0 {name=MR3 w=2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1800 250 2 0 {name=l92 lab=VDD}
 T {1:2, 6.25 nA keeps the rectifier offset low} 1770 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 250 0 0 {name=MR3B w=2u l=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1900 250 0 0 {name=l93 lab=PR}
+C {devices/lab_pin.sym} 1940 220 2 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 1940 250 2 0 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 1940 280 2 0 {name=l96 lab=RB}
+T {as MR3, doubles the rectifier bias from code 8 up, where f0 passes 300 kHz} 2000 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 420 0 0 {name=MR3S w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1900 420 0 0 {name=l97 lab=CODE3}
+C {devices/lab_pin.sym} 1940 390 2 0 {name=l98 lab=RB}
+C {devices/lab_pin.sym} 1940 420 2 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1940 450 2 0 {name=l100 lab=IBR}
+T {switch} 2000 400 0 0 0.2 0.2 {}
+T {Rectifier bias at codes 8 to 15} 1880 120 0 0 0.3 0.3 {}

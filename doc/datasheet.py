@@ -65,7 +65,9 @@ f0 follows the bias.
 An amplitude loop (full-wave current rectifier, PI integrator and a loss pair across C1)
 holds the amplitude to the IREF input. A start-up block holds the core until the bias is
 up, releases it with a seed, and repeats the whole hold if a node runs to a rail, the
-proportional path runs away or the amplitude is lost. Both cells are biased with
+proportional path runs away or the amplitude is lost; at codes 8 to 15 a start boost,
+which lowers the tail while the amplitude is under half its target, takes the place of
+the last once the start has begun. Both cells are biased with
 (4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
 """
 
@@ -90,16 +92,16 @@ The diagram shows the signal path of the core and the amplitude loop around it.
 
 The top cell thaquadexciter has the ports below.
 
-| Port           | Direction | Description                                                                      |
-|----------------|-----------|----------------------------------------------------------------------------------|
-| VDD            | supply    | 3.0 to 3.6 V, 3.3 V typical                                                      |
-| VSS            | ground    | substrate and capacitor ground                                                   |
-| VMID           | input     | 1.65 V reference of the host, source impedance up to 1 kohm, X ports return here |
-| IPTAT          | input     | 100 nA at 27 C, PTAT, into an NMOS diode                                         |
-| IREF           | input     | 100 nA amplitude reference, into an NMOS diode                                   |
-| CODE0 to CODE3 | input     | static range pins, 0 or VDD, bias (4 + code) x 25 nA PTAT                        |
-| IO_I           | output    | in-phase current, 400 nA peak, into a load held at 1.65 V                        |
-| IO_Q           | output    | quadrature current, leads IO_I by 90 degrees, same load                          |
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches, and a 5 ms ramp at ss_cold fails the 150-cycle settling row (section 4) |
+| VSS | ground | substrate and capacitor ground |
+| VMID | input | 1.65 V reference of the host, source impedance up to 1 kohm, X ports return here |
+| IPTAT | input | 100 nA at 27 C, PTAT, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
+| IREF | input | 100 nA amplitude reference, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
+| CODE0 to CODE3 | input | static range pins, 0 or VDD, bias (4 + code) x 25 nA PTAT |
+| IO_I | output | in-phase current, 400 nA peak, into a load held at 1.65 V |
+| IO_Q | output | quadrature current, leads IO_I by 90 degrees, same load |
 """
 
 
@@ -419,6 +421,14 @@ def render(data):
     add("## 4 Electrical characteristics\n")
     add("The sign-off runs at the corners below. Every row runs at code 4 unless its "
         "condition names a code, and at the supply of its corner unless it names one.\n")
+    add("The settling rows count cycles after a supply ramp from 0 to VDD in 10 us, as in "
+        "the testbenches, and hold for that ramp only. In a probe of the osc deck at ss_cold "
+        "and code 4 on the extracted core, with VDD ramped from 0 to 3.0 V in 5 ms and VMID "
+        "and both bias currents rising with it, the clamp of C_int opened before the core "
+        "could oscillate, the integrator ran C_int down to 0.08 V, and the oscillation that "
+        "began near 2.3 V reached 720 nA, 1.83 times its settled amplitude, while C_int "
+        "climbed back. It settled 249 cycles after the end of the ramp, so a 5 ms ramp at "
+        "ss_cold fails the 150-cycle settling row.\n")
     add(table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"],
               [[name, corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
                 corner.get("cap", "typical")] for name, corner in corners.items()]))
@@ -488,9 +498,14 @@ def render(data):
                + [number(value_at(rows["f0_ratio"], name))]
                for name, corner in corners.items()]))
     add("The drift bench runs the oscillator at tt and 3.3 V at -40, 27 and 85 C under the "
-        f"PTAT bias, where f0 is {number(data.drift['f0_cold_khz'])}, "
+        "testbench's PTAT source, which has 1 Gohm to VDD beside it, and there f0 is "
+        f"{number(data.drift['f0_cold_khz'])}, "
         f"{number(data.drift['f0_room_khz'])} and {number(data.drift['f0_hot_khz'])} kHz. "
-        f"The largest change from 27 C is {number(tt['f0_drift'])}%.\n")
+        f"The largest change from 27 C is {number(tt['f0_drift'])}%. The 1 Gohm adds a "
+        "nearly constant few nA, a larger share of the smaller cold current, which cancels "
+        "most of the cold drift, so the figure holds for that source only. With an exactly "
+        "PTAT input the drift is larger: -0.87% at -40 C in a probe of the osc harness at "
+        "tt and 3.3 V on the extracted core.\n")
 
     # f0 against code
     add("## 9 f0 against code\n")
@@ -501,6 +516,12 @@ def render(data):
         "At codes 0, 4 and 15 the same file holds f0 of the transistor circuit on the "
         "extracted core. Rows model_f0_code_0, model_f0 and model_f0_code_15 of section 4 "
         "judge the model there. The table gives both at each corner.\n")
+    add("The table holds for the testbenches' bias sources, 100 nA on IPTAT and IREF each "
+        "with 1 Gohm to VDD beside it, so that each diode takes a few nA more than 100 nA. "
+        "With exactly 100 nA on both inputs the transistors run about 2.2% slower at every "
+        "code, and the table lies more than 3% above them at codes 1 and 3: 3.3 and 3.6% at "
+        "tt, 3.5 and 4.2% at ss_cold and 3.1 and 3.3% at ff_hot (probes of the osc harness "
+        "with VMID through 1 kohm, extracted core).\n")
     add(table(["Code"] + [f"{corner} {side} (kHz)" for corner in sweep_corners
                           for side in ("model", "transistors")],
               [[code] + [number(value) if value is not None else "not run"

@@ -578,7 +578,8 @@ each.
        against the power-up hold. The peak after a disturbance is not
        gated, because the rail kicks themselves set the envelope, and every
        dead oscillation now restarts through the power-up sequence, whose
-       peak the start-up rows hold
+       peak the start-up rows hold (at codes 8 to 15, since revision 8, the
+       start boost regrows it once BOFF has fallen, R24)
      - row restart_hold
 
 The fixes of R13 to R16 were given to a second reviewer who had no part in
@@ -603,7 +604,8 @@ Its three cases follow.
      - high
      - an arm timeout: a second timer TMR2, emptied by every hold and
        charged more slowly than TMR to a level near VDD, opens the clamp
-       through MC3 in series with MC2 about four holds after the release,
+       through MC3 in series with MC2 about four holds after the release
+       (since revision 8 2.7 holds at codes 8 to 15, R21),
        without arming, so the integral path lowers the trim until the
        oscillation grows and arms. A first cut that armed the loop instead
        let the amplitude-lost watchdog restart the same dead start again and
@@ -612,7 +614,8 @@ Its three cases follow.
      - a start level forced 21% high at tt (ML 4.6u), which stays dead
        without the timeout, settles in 125 cycles with a peak of 1.18
        (probes of the osc deck, extracted core); locked settling rows over
-       the 30 osc samples. No sample row runs code 15
+       the 30 osc samples, and since revision 8 the code-15 rows over the
+       30 osc_hi samples (R20)
    * - R18
      - During the hold B is pinned to VMID, so the DC that node A's current
        puts on IO_I appears only at the release, and at code 15 and ss_cold
@@ -629,3 +632,105 @@ Its three cases follow.
      - low
      - brought up to date
      - reading; the sign-off run fails on a listed row that passes
+
+10 Review of revision 8 (start boost at codes 8 to 15)
+======================================================
+
+Revision 8 added, at codes 8 to 15 only, a start boost that lowers the net
+tail in proportion to the shortfall of the rectified current under half its
+target, enabled about one hold after the release; an arm timeout 2.7 holds
+after the release in place of 4.7; the amplitude-lost restart off once the
+boost is enabled; and twice the rectifier bias with 0.04 BIASOK more start
+level. The specification, the changed plan and the changed netlists were
+given to one reviewer who had no part in them and worked by reading and
+hand calculation, and its fixes to a second such reviewer, both before the
+whole sign-off run. Their cases follow, with the fix and the run that
+covers each; figures come from the whole sign-off run of the revision on
+the extracted core unless the cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Code 15, 30 samples at tt: four settled in 175 to 272 cycles, one
+       restarted for good, one stopped ngspice
+     - high
+     - start boost, earlier arm timeout (design failures, entry 44)
+     - code-15 sample rows (osc_hi)
+   * - R21
+     - The boost is capped, so a part whose start tail lies far above its
+       critical tail may not grow under the boost alone and then waits for
+       the arm timeout
+     - medium
+     - confirmed in part: such a part grows once the arm timeout opens the
+       clamp, which at codes 8 to 15 now falls 2.7 holds after the release
+       (MTHP weak, the strong MTHP2 switched out by MTHQ)
+     - row settling_code_15_mismatch, 25 to 116 cycles (osc_hi, 30 samples at tt,
+       extracted core)
+   * - R22
+     - The earlier arm timeout, as first drawn, acted at every code, so at
+       codes 0 to 7 it could open the clamp during a slow growth, the fault
+       of design failures, entry 43
+     - medium
+     - MTHQ switches the strong MTHP2 in at codes 0 to 7, which keeps the
+       timeout about 4.7 holds after the release there
+     - rows start_peak_code_0 and start_peak (tune at every corner, both
+       supplies), 1.000 to 1.003 at code 0 and at most 1.001 at code 4; settling and start_peak_mismatch at code 4
+       (osc, 30 samples), 27 to 144
+       cycles and a peak of at most 1.31
+   * - R23
+     - The revision had not been run at 3.6 V
+     - low
+     - the whole sign-off run holds the tune rows at 3.0 and 3.6 V
+     - rows start_peak_code_15, tail_reach_code_15 and amplitude_code_15
+       (tune at every corner, both supplies), peak 1.10
+       to 1.53 (open at ff_hot, 3.6 V), reach 1.06 to 1.08, IO_I 400 to
+       414 nA
+   * - R24
+     - At codes 8 to 15 the rectifier keeps PF above the amplitude-lost
+       level with no signal, so that watchdog cannot see a dead oscillation
+       there, and a restart rests on the boost
+     - medium
+     - confirmed by reading; the amplitude-lost restart is off there once
+       BOFF falls, and a dead oscillation regrows through the boost
+     - rows recovery and restart_hold at code 15 (recovery at every
+       corner), recovered at each, restart hold 1.40 to 2.08 times the
+       power-up hold
+   * - R25
+     - With a gain of 12 the boost is capped by that floor at about 17 nA
+       at code 15, while the added start level moves code 8, the lowest
+       code with it, toward its critical tail
+     - medium
+     - boost gain raised to 36 (MBM 36u/4u)
+     - osc_hi at code 8 over the 30 samples at tt, outside the rows:
+       settling 20 to 128 cycles, quadrature -1.32 to +0.77 deg, THD 0.71
+       to 0.90% (signoff sim at code 8, extracted core)
+
+The start share of the fast attack (design failures, entry 45) was added
+after both reviews and was not given to a reviewer.
+
+11 Conditions of the documented figures
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Figures stated without their bias sources (1 Gohm beside IPTAT and
+       IREF) or supply ramp (10 us)
+     - low
+     - conditions named in the ports tables and datasheet sections 4, 8
+       and 9
+     - reading; a 5 ms ramp probe at ss_cold

@@ -17,8 +17,8 @@ XBIAS  VDD VSS IPTAT CODE0 CODE1 CODE2 CODE3 IBN1 IBP1 IBN2 IBP2 IFF IBI IBR BIA
 XCORE  VDD VSS VMID IBN1 IBP1 IBN2 IBP2 A B IO_Q IO_I ZR core
 XLOSS  VDD VSS VMID A A TAIL gm_loss
 XRECT  VDD VSS IBR ZR IRECT SRST rectifier
-XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT ARM HOLD TMR amp_integrator
-XSTART VDD VSS VMID A B CINT BIASOK ARM HOLD TMR IREF SRST startup
+XAMP   VDD VSS IBI IFF IRECT IREF TAIL CINT ARM HOLD TMR BOFF CODE3 amp_integrator
+XSTART VDD VSS VMID A B CINT BIASOK ARM HOLD TMR IREF SRST CODE3 BOFF startup
 
 * integrator capacitor, 2.2 pF
 XCINT  CINT VSS cap_cmim w=38u l=38u m=1
@@ -44,6 +44,7 @@ XWARM    ARM    VSS cparasitic C=15f   $ 100 um
 XWHOLD   HOLD   VSS cparasitic C=15f   $ 100 um
 XWSRST   SRST   VSS cparasitic C=15f   $ 100 um, on to the rectifier
 XWTMR    TMR    VSS cparasitic C=15f   $ 100 um
+XWBOFF   BOFF   VSS cparasitic C=15f   $ 100 um
 XWIOI    IO_I   VSS cparasitic C=25f   $ 200 um to the pin
 XWIOQ    IO_Q   VSS cparasitic C=25f   $ 200 um to the pin
 

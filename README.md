@@ -10,7 +10,9 @@ as the only resistance in the loop. An amplitude loop (full-wave current
 rectifier, PI integrator, loss pair across C1) holds the amplitude to a
 reference current, and a start-up block holds the core until the bias is up
 and restarts it through the same hold if a node runs to a rail, the
-proportional path runs away or the amplitude is lost after the arm. The bias of both cells is
+proportional path runs away or the amplitude is lost after the arm; at codes
+8 to 15 a start boost, which lowers the tail while the amplitude is under half
+its target, takes the place of the last once the start has begun. The bias of both cells is
 (4 + code) x 25 nA of a PTAT input current.
 
 ## 1 Block diagram
@@ -30,9 +32,9 @@ proportional path runs away or the amplitude is lost after the arm. The bias of 
 
 The table below gives the worst figure over the corners tt, ss_cold (ss,
 -40 C) and ff_hot (ff, 85 C), at code 4 and at 3.0 and 3.6 V where a row
-names both ends, from the whole sign-off run of CI on commit c7fe19d in a
-clean clone (`signoff run signoff/thaquadexciter.toml`, its
-build/signoff/thaquadexciter/spec/table.md). doc/datasheet.md gives every
+names both ends, from the whole sign-off run of the start-boost revision,
+made on its circuit and benches before they were committed (`signoff run
+signoff/thaquadexciter.toml`, its build/signoff/thaquadexciter/spec/table.md). doc/datasheet.md gives every
 row with its typical value, and doc/model.md the Verilog-A model. The drawn
 core (both EX-CCCII cells and the C1/C2 array) runs extracted in the osc,
 tune, agc, drift, recovery and headroom benches, with every other block from
@@ -41,56 +43,61 @@ worst of 30 fixed-seed samples at tt and the sample that gave it.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| f0 | 150 to 260 kHz | 169.3 kHz (215.5 at ff_hot) | ss_cold | extracted core | met |
+| f0 | 150 to 260 kHz | 169.3 kHz (215.6 at ff_hot) | ss_cold | extracted core | met |
 | f0 ratio, code 15 over code 0 | at least 3.5 | 3.72 | ss_cold | extracted core | met |
 | quadrature error | within 2 deg | -0.35 deg | ff_hot | extracted core | met |
-| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 387.1 nA | ss_cold, 3.0 V | extracted core | met |
-| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 382.9 nA | ss_cold, 3.0 V | extracted core | met |
+| IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 418.5 nA | ff_hot, 3.0 V | extracted core | met |
+| IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 419.2 nA | ff_hot, 3.6 V | extracted core | met |
 | THD of IO_I | at most 2% | 1.03% | ff_hot | extracted core | met |
-| settling after the ramp | at most 150 cycles | 69.5 cycles | ss_cold | extracted core | met |
-| supply current, tt | at most 12 uA | 8.53 uA | tt | extracted core | met |
-| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.13% | ss_cold | extracted core | met |
-| quadrature error at codes 0 and 15 | within 2 deg | -0.19 and -0.94 deg | ff_hot | extracted core | met |
-| THD of IO_I at codes 0 and 15 | at most 2% | 1.58% and 1.48% | ss_cold, ff_hot | extracted core | met |
-| settling at codes 0 and 15 | at most 150 cycles | 81.5 and 80.7 cycles | ss_cold, ff_hot | extracted core | met |
-| f0, 30 samples | 150 to 260 kHz | 181.9 kHz | tt, sample 13 | extracted core | met |
-| quadrature error, 30 samples | within 2 deg | -1.55 deg | tt, sample 27 | extracted core | met |
-| IO_I peak, 30 samples | 320 to 480 nA | 430.5 nA | tt, sample 17 | extracted core | met |
-| IO_Q peak, 30 samples | 320 to 480 nA | 356.3 nA | tt, sample 30 | extracted core | met |
-| THD of IO_I, 30 samples | at most 2% | 1.20% | tt, sample 17 | extracted core | met |
-| settling, 30 samples | at most 150 cycles | 132.6 cycles | tt, sample 12 | extracted core | met |
-| Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0364 | tt | schematic | met |
+| settling after the ramp (0 to VDD in 10 us; a 5 ms ramp at ss_cold fails) | at most 150 cycles | 70.5 cycles | ss_cold | extracted core | met |
+| supply current, tt | at most 12 uA | 8.55 uA | tt | extracted core | met |
+| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.06% | tt | extracted core | met |
+| quadrature error at codes 0 and 15 | within 2 deg | -0.18 and -0.72 deg | ff_hot | extracted core | met |
+| THD of IO_I at codes 0 and 15 | at most 2% | 1.52% and 0.89% | ss_cold, tt | extracted core | met |
+| settling at codes 0 and 15 | at most 150 cycles | 82.6 and 48.2 cycles | ss_cold, tt | extracted core | met |
+| f0, 30 samples | 150 to 260 kHz | 184.9 kHz | tt, sample 4 | extracted core | met |
+| quadrature error, 30 samples | within 2 deg | -1.18 deg | tt, sample 9 | extracted core | met |
+| IO_I peak, 30 samples | 320 to 480 nA | 424.0 nA | tt, sample 13 | extracted core | met |
+| IO_Q peak, 30 samples | 320 to 480 nA | 454.7 nA | tt, sample 13 | extracted core | met |
+| THD of IO_I, 30 samples | at most 2% | 1.14% | tt, sample 20 | extracted core | met |
+| settling, 30 samples | at most 150 cycles | 144.2 cycles | tt, sample 15 | extracted core | met |
+| Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0322 | tt | schematic | met |
 | C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00015 | tt | schematic | met |
 | rectifier offset, 30 samples | within 8% | 6.34% | tt, sample 21 | schematic | met |
-| model f0 against the extracted core, code 4 | within 3% | -1.19% | ss_cold | model | met |
-| model f0 at codes 0 and 15 (project) | within 3% | -1.34% | ss_cold, code 0 | model | met |
+| model f0 against the extracted core, code 4 | within 3% | -1.16% | ss_cold | model | met |
+| model f0 at codes 0 and 15 (project) | within 3% | -1.19% | ss_cold, code 0 | model | met |
 | Z1N gain k2, cell and model fit (project) | 2.0 to 2.5 | 2.261 | ss_cold | schematic | met |
-| THD at tt (stretch) | at most 0.5% | 1.01% | tt | extracted core | missed, printed only |
-| f0 drift, -40 to 85 C (stretch) | at most 5% | 0.30% | tt | extracted core | met |
+| THD at tt (stretch) | at most 0.5% | 1.00% | tt | extracted core | missed, printed only |
+| f0 drift, -40 to 85 C (stretch), PTAT source with 1 Gohm to VDD beside it; larger with an exactly PTAT input | at most 5% | 0.30% | tt | extracted core | met |
 | start-up peak, code 4 (project) | at most 1.5 | 1.001 | ss_cold, 3.0 V | extracted core | met |
-| start-up peak, code 4, 30 samples (project) | at most 1.5 | 1.26 | tt, sample 1 | extracted core | met |
+| start-up peak, code 4, 30 samples (project) | at most 1.5 | 1.31 | tt, sample 8 | extracted core | met |
 | start-up peak, code 0 (project) | at most 1.5 | 1.003 | ss_cold, 3.0 V | extracted core | met |
-| start-up peak, code 15 (project) | at most 1.5 | 1.87 (1.19 at tt, 3.0 V) | ss_cold, 3.6 V | extracted core | open |
+| start-up peak, code 15 (project) | at most 1.5 | 1.53 (1.10 to 1.49 elsewhere) | ff_hot, 3.6 V | extracted core | open |
+| settling at code 15, 30 samples (project) | at most 150 cycles | 115.8 cycles | tt, sample 15 | extracted core | met |
+| quadrature error at code 15, 30 samples (project) | within 2 deg | -1.43 deg | tt, sample 9 | extracted core | met |
+| THD of IO_I at code 15, 30 samples (project) | at most 2% | 0.99% | tt, sample 8 | extracted core | met |
 | largest net tail over the DC-stability bound (project) | at most 1 | 0.81 | ss_cold, code 0 | schematic | met |
-| tail reach in loss conductance, codes 0 and 15 (project) | at least 1 | 1.42 and 1.11 | ff_hot | extracted core | met |
+| tail reach in loss conductance, codes 0 and 15 (project) | at least 1 | 1.43 and 1.06 | ff_hot | extracted core | met |
 | recovery and restart hold, codes 0, 4 and 15 (project) | recovered, hold at least 1 | 1.02 | ss_cold, code 0 | extracted core | met |
-| IO_I peak at code 0 and 15 (project) | 320 to 480 nA | 363.2 and 450.5 nA | ss_cold, ff_hot | extracted core | met |
-| output DC of IO_I, 3.0 and 3.6 V (stretch) | within 40 nA | +90.4 nA | ss_cold, 3.6 V | extracted core | missed, printed only |
-| output DC of IO_I, 30 samples (stretch) | within 40 nA | +292.1 nA | tt, sample 17 | extracted core | missed, printed only |
-| output DC of IO_Q, 30 samples (stretch) | within 40 nA | -232.3 nA | tt, sample 1 | extracted core | missed, printed only |
+| IO_I peak at code 0 and 15 (project) | 320 to 480 nA | 368.0 and 414.2 nA | ss_cold, ff_hot | extracted core | met |
+| output DC of IO_I, 3.0 and 3.6 V (stretch) | within 40 nA | +90.1 nA | ss_cold, 3.6 V | extracted core | missed, printed only |
+| output DC of IO_I, 30 samples (stretch) | within 40 nA | +284.6 nA | tt, sample 20 | extracted core | missed, printed only |
+| output DC of IO_Q, 30 samples (stretch) | within 40 nA | -142.6 nA | tt, sample 5 | extracted core | missed, printed only |
 
 Rows of the project's own, one for each finding of the design review, are
 listed in doc/design_review.rst, and doc/crossings.md gives the five
-crossings of the ranges (`make crossings`, run on c7fe19d, every row met). The start-up peak at code 15 is
-unmet at ss_cold and at 3.6 V and stays open after three recorded attempts
-(doc/attempts; doc/startup_codes.png shows the envelopes at codes 0, 4 and
-15); the output DC and the THD at tt, both stretch rows, are
-missed. signoff/pending lists every open row and every part not built yet,
+crossings of the ranges (`make crossings`, run on c7fe19d, before the start
+boost, every row met). The start-up peak at code 15 is unmet at ff_hot and
+3.6 V and stays open after three recorded attempts (doc/attempts;
+doc/startup_codes.png shows the envelopes at codes 0, 4 and 15). Over the 30
+samples at code 15, which no peak row judges, the start-up peak reaches
+2.34 (osc_hi, sample 8), though every sample settles within 116 cycles. The
+output DC and the THD at tt, both stretch rows, are missed. signoff/pending lists every open row and every part not built yet,
 and CI prints it. The whole run therefore ends SIGNOFF OPEN (every failing
 item is on that list), which is not a sign-off. The core's own
 configuration (signoff/core.toml: DRC, LVS and the path phase of the core)
-ends SIGNOFF PASS. On 8 cores the whole CI took about 2000 s, 1970 s of it in
-the two sign-off runs.
+ends SIGNOFF PASS. On 8 cores the whole CI of the previous revision took
+about 2520 s, most of it in the two sign-off runs.
 
 ## 3 Ports
 
@@ -98,11 +105,11 @@ The top cell `thaquadexciter` (spice/thaquadexciter.spice) has these ports.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | supply | 3.0 to 3.6 V, 3.3 V typical |
+| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches, and a 5 ms ramp at ss_cold fails the 150-cycle settling row |
 | VSS | ground | substrate and capacitor ground |
 | VMID | input | 1.65 V reference of the host, source impedance up to 1 kohm |
-| IPTAT | input | 100 nA at 27 C, PTAT, into an NMOS diode |
-| IREF | input | 100 nA amplitude reference, into an NMOS diode |
+| IPTAT | input | 100 nA at 27 C, PTAT, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
+| IREF | input | 100 nA amplitude reference, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
 | CODE0 to CODE3 | input | static range pins, 0 or VDD, bias = (4 + code) x 25 nA |
 | IO_I | output | in-phase current, 400 nA peak, into a load held at 1.65 V |
 | IO_Q | output | quadrature current, leading IO_I by 90 degrees |
@@ -119,9 +126,9 @@ hand-written SPICE.
 | exccii_b | translinear core, X1 with Z1N (k2 = 2.2), X2 to IO_I (kI = 5) and the rectifier (kR = 1.94) |
 | gm_loss | NMOS pair with PMOS mirror load, loss across C1 |
 | rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
-| amp_integrator | PI loop: 1/100 integral path (unit devices in series), proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack, PTAT feed-forward and offset, all summed in one diode under one limit of 11 Ib on the net tail; arm detector with latch, watchdog on the filter node, amplitude-lost watchdog once armed |
-| bias_mirror | code switching and one copy of Ib for each branch |
-| startup | hold of A, B and C_int, release timer, seed, node watchdog, restart latch that repeats the whole hold, servo reset for the first half of the hold, clamp of C_int to its start level (0.95 BIASOK less 0.16 IREF) until the arm or the arm timeout |
+| amp_integrator | PI loop: 1/100 integral path (unit devices in series), proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack above 2 IREF (1.19 IREF while BOFF is high), PTAT feed-forward and offset, all summed in one diode under one limit of 11 Ib on the net tail; arm detector with latch, watchdog on the filter node, amplitude-lost watchdog once armed (at codes 8 to 15 only until BOFF falls); start boost at codes 8 to 15 once BOFF falls, which lowers the net tail in proportion to the shortfall of the rectified current under half its target |
+| bias_mirror | code switching and one copy of Ib for each branch; twice the rectifier bias at codes 8 to 15 |
+| startup | hold of A, B and C_int, release timer, seed, node watchdog, restart latch that repeats the whole hold, servo reset for the first half of the hold, clamp of C_int to its start level (0.95 BIASOK less 0.16 IREF, and 0.04 BIASOK more at codes 8 to 15) until the arm or the arm timeout (about 4.7 holds after the release at codes 0 to 7 and 2.7 at codes 8 to 15); BOFF, which falls about one hold after the release, ends the start share of the fast attack and enables the start boost |
 
 ## 5 Use
 
@@ -187,4 +194,4 @@ first lines of each patch say that it is a deliberate test bug.
 | layout/ | Magic script of the core and the LU.b and wide-spacing rule script |
 | signoff/ | sign-off configurations, locked limits and open items |
 | crossings/ | configuration of the crossings, outside CI |
-| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from the whole sign-off run of c7fe19d in a clean clone that the results table gives), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core), startup_codes.png (written by plot_startup.py from the osc and tune runs of the same run as the datasheet) |
+| doc/ | datasheet (datasheet.md and datasheet_*.png, written by datasheet.py through `make datasheet` from the whole sign-off run that the results table gives), the Verilog-A model (model.md), f0 against code (sweep_tune.csv and .png, written by `python3 -m model table` from the model bench of the same run), design review, design failures, records of the attempts at the start-up peak (attempts/), crossings, core_layout.png (written by plot_layout.py from build/layout/core.gds), osc_tt.png (written by plot_osc.py from the osc run at tt of an earlier whole sign-off, extracted core), startup_codes.png (written by plot_startup.py from the osc and tune runs of the same run as the datasheet) |

@@ -13,10 +13,12 @@ f0 follows the bias.
 An amplitude loop (full-wave current rectifier, PI integrator and a loss pair across C1)
 holds the amplitude to the IREF input. A start-up block holds the core until the bias is
 up, releases it with a seed, and repeats the whole hold if a node runs to a rail, the
-proportional path runs away or the amplitude is lost. Both cells are biased with
+proportional path runs away or the amplitude is lost; at codes 8 to 15 a start boost,
+which lowers the tail while the amplitude is under half its target, takes the place of
+the last once the start has begun. Both cells are biased with
 (4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
 
-At tt and code 4 the oscillator runs at 191.44 kHz with 400.81 nA peak on IO_I and draws 8.527 uA (28.139 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the whole sign-off run of c7fe19d in a clean clone, which ended OPEN for the top and PASS for the core.
+At tt and code 4 the oscillator runs at 191.47 kHz with 407.5 nA peak on IO_I and draws 8.5466 uA (28.204 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the whole sign-off run of the start-boost revision, made before its commit while signoff/pending still listed the three code-15 sample rows that the revision meets, the only items besides the open start_peak_code_15 that failed, which ended FAIL for the top and PASS for the core.
 
 ## 2 Block diagram
 
@@ -38,20 +40,22 @@ The diagram shows the signal path of the core and the amplitude loop around it.
 
 The top cell thaquadexciter has the ports below.
 
-| Port           | Direction | Description                                                                      |
-|----------------|-----------|----------------------------------------------------------------------------------|
-| VDD            | supply    | 3.0 to 3.6 V, 3.3 V typical                                                      |
-| VSS            | ground    | substrate and capacitor ground                                                   |
-| VMID           | input     | 1.65 V reference of the host, source impedance up to 1 kohm, X ports return here |
-| IPTAT          | input     | 100 nA at 27 C, PTAT, into an NMOS diode                                         |
-| IREF           | input     | 100 nA amplitude reference, into an NMOS diode                                   |
-| CODE0 to CODE3 | input     | static range pins, 0 or VDD, bias (4 + code) x 25 nA PTAT                        |
-| IO_I           | output    | in-phase current, 400 nA peak, into a load held at 1.65 V                        |
-| IO_Q           | output    | quadrature current, leads IO_I by 90 degrees, same load                          |
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches, and a 5 ms ramp at ss_cold fails the 150-cycle settling row (section 4) |
+| VSS | ground | substrate and capacitor ground |
+| VMID | input | 1.65 V reference of the host, source impedance up to 1 kohm, X ports return here |
+| IPTAT | input | 100 nA at 27 C, PTAT, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
+| IREF | input | 100 nA amplitude reference, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
+| CODE0 to CODE3 | input | static range pins, 0 or VDD, bias (4 + code) x 25 nA PTAT |
+| IO_I | output | in-phase current, 400 nA peak, into a load held at 1.65 V |
+| IO_Q | output | quadrature current, leads IO_I by 90 degrees, same load |
 
 ## 4 Electrical characteristics
 
 The sign-off runs at the corners below. Every row runs at code 4 unless its condition names a code, and at the supply of its corner unless it names one.
+
+The settling rows count cycles after a supply ramp from 0 to VDD in 10 us, as in the testbenches, and hold for that ramp only. In a probe of the osc deck at ss_cold and code 4 on the extracted core, with VDD ramped from 0 to 3.0 V in 5 ms and VMID and both bias currents rising with it, the clamp of C_int opened before the core could oscillate, the integrator ran C_int down to 0.08 V, and the oscillation that began near 2.3 V reached 720 nA, 1.83 times its settled amplitude, while C_int climbed back. It settled 249 cycles after the end of the ramp, so a 5 ms ramp at ss_cold fails the 150-cycle settling row.
 
 | Corner  | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---------|---------|---------|-----------------|--------------------------|
@@ -61,54 +65,54 @@ The sign-off runs at the corners below. Every row runs at code 4 unless its cond
 
 In the osc, tune, agc, drift, recovery and headroom benches the core (both EX-CCCII cells and the C1/C2 arrays) is extracted from the layout and every other block is a schematic. The rx, pathphase, cellheadroom and rect benches place cells alone from their schematics, and capratio contains the capacitor arrays of the kit. Limit, Worst, Where, Least, Greatest and Status are printed as the sign-off gives them. Stretch rows do not stop the sign-off. The table below lists every row that is not a mismatch row.
 
-| Parameter                                                                                                                                                   | Condition                                                                     | Limit                      | Typical (tt)                | Worst    | Where           | Least     | Greatest  | Unit   | Source         | Run  | Status           |
-|-------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------|----------------------------|-----------------------------|----------|-----------------|-----------|-----------|--------|----------------|------|------------------|
-| Oscillation frequency at code 4 with the amplitude loop settled                                                                                             | every corner                                                                  | at least 150, at most 260  | 191.44                      | 169.28   | ss_cold         | 169.28    | 215.54    | kHz    | extracted core | top  | met              |
-| f0 at code 15 over f0 at code 0                                                                                                                             | every corner                                                                  | at least 3.5               | 3.7948                      | 3.72     | ss_cold         | 3.72      | 3.7973    |        | extracted core | top  | met              |
-| Phase of Io_Q against Io_I, less 90 degrees                                                                                                                 | every corner                                                                  | at least -2, at most 2     | -0.26066                    | -0.34638 | ff_hot          | -0.34638  | -0.26066  | deg    | extracted core | top  | met              |
-| Peak of Io_I, settled, at both ends of the supply range                                                                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 400.43 / 399.87             | 387.05   | ss_cold vdd=3.0 | 387.05    | 412.26    | nA     | extracted core | top  | met              |
-| Peak of Io_Q, settled, at both ends of the supply range                                                                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 393.61 / 405.23             | 382.89   | ss_cold vdd=3.0 | 382.89    | 412       | nA     | extracted core | top  | met              |
-| Total harmonic distortion of Io_I with the loop settled                                                                                                     | every corner                                                                  | at most 2                  | 1.0056                      | 1.0269   | ff_hot          | 0.96818   | 1.0269    | %      | extracted core | top  | met              |
-| Cycles after the supply ramp until the amplitude stays within 10% of its final value                                                                        | every corner                                                                  | at most 150                | 66.8                        | 69.489   | ss_cold         | 59.024    | 69.489    | cycles | extracted core | top  | met              |
-| Mean supply current at code 4, bias and reference inputs included                                                                                           | tt                                                                            | at most 12                 | 8.527                       | 8.527    | tt              | 8.527     | 8.527     | uA     | extracted core | top  | met              |
-| Verilog-A model f0 against the transistors at the same corner, code 4                                                                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -1.0048                     | -1.1864  | ss_cold         | -1.1864   | -0.77848  | %      | model          | top  | met              |
-| The oscillator starts from the supply ramp and holds its amplitude                                                                                          | tt                                                                            | at least 200, at most 800  | 400.81                      | 400.81   | tt              | 400.81    | 400.81    | nA     | extracted core | top  | met              |
-| The oscillator starts from the supply ramp and holds its amplitude                                                                                          | every corner                                                                  | at least 200, at most 800  | 400.81                      | 387.05   | ss_cold         | 387.05    | 406.89    | nA     | extracted core | top  | met              |
-| Amplitude overshoot after a 10% step of the reference current                                                                                               | every corner                                                                  | at most 25                 | 0.028093                    | 0.12571  | ss_cold         | 0.0068289 | 0.12571   | %      | extracted core | top  | met              |
-| Phase of Io_Q against Io_I, less 90 degrees, at code 0                                                                                                      | every corner                                                                  | at least -2, at most 2     | -0.11673                    | -0.1874  | ff_hot          | -0.1874   | -0.077604 | deg    | extracted core | top  | met              |
-| Phase of Io_Q against Io_I, less 90 degrees, at code 15                                                                                                     | every corner                                                                  | at least -2, at most 2     | -0.66991                    | -0.93643 | ff_hot          | -0.93643  | -0.57457  | deg    | extracted core | top  | met              |
-| Total harmonic distortion of Io_I with the loop settled, at code 0                                                                                          | every corner                                                                  | at most 2                  | 1.2044                      | 1.5776   | ss_cold         | 0.9824    | 1.5776    | %      | extracted core | top  | met              |
-| Total harmonic distortion of Io_I with the loop settled, at code 15                                                                                         | every corner                                                                  | at most 2                  | 1.3943                      | 1.4775   | ff_hot          | 1.2338    | 1.4775    | %      | extracted core | top  | met              |
-| Cycles after the supply ramp until the amplitude stays within 10% of its final value, at code 0                                                             | every corner                                                                  | at most 150                | 75.479                      | 81.505   | ss_cold         | 67.752    | 81.505    | cycles | extracted core | top  | met              |
-| Cycles after the supply ramp until the amplitude stays within 10% of its final value, at code 15                                                            | every corner                                                                  | at most 150                | 53.12                       | 80.66    | ff_hot          | 36.247    | 80.66     | cycles | extracted core | top  | met              |
-| thd_typical                                                                                                                                                 | tt                                                                            | at most 0.5                | 1.0056                      | 1.0056   | tt              | 1.0056    | 1.0056    | %      | extracted core | top  | missed (stretch) |
-| Largest f0 change from 27 C over -40 to 85 C at code 4                                                                                                      | tt                                                                            | at most 5                  | 0.30157                     | 0.30157  | tt              | 0.30157   | 0.30157   | %      | extracted core | top  | met (stretch)    |
-| Rx x Ib / UT at the ends of the range, weak inversion kept (0.5 ideal)                                                                                      | every corner, code 0 and 15                                                   | at least 0.4, at most 0.75 | 0.51344 / 0.5836            | 0.49751  | ff_hot code=0   | 0.49751   | 0.61631   |        | schematic      | top  | met              |
-| Z1N gain k2 of XC2, which centres f0 and sets the DC-stability bound of the loss tail                                                                       | every corner                                                                  | at least 2, at most 2.5    | 2.2558                      | 2.2607   | ss_cold         | 2.2546    | 2.2607    |        | schematic      | top  | met              |
-| Rx x Ib / UT over temperature under the PTAT bias                                                                                                           | tt, -40, 27 and 85 C                                                          | at least 0.4, at most 0.75 | 0.54299 / 0.53422 / 0.52982 | 0.52982  | tt temp=85      | 0.52982   | 0.54299   |        | schematic      | top  | met              |
-| Oscillation returns after node A is pulled to either rail, a 0.1 V VMID step, a 20 uA pull on IRECT that trips the filter-node watchdog and IREF at a tenth | every corner, code 0, 4 and 15                                                | at least 1                 | 1 / 1 / 1                   | 1        | tt code=0       | 1         | 1         |        | extracted core | top  | met              |
-| Shortest restart hold over the power-up hold; the rail kicks must restart, so none reads 0                                                                  | every corner, code 0, 4 and 15                                                | at least 1                 | 1.0632 / 1.1724 / 1.662     | 1.0211   | ss_cold code=0  | 1.0211    | 2.0852    |        | extracted core | top  | met              |
-| Settled integrator level at least 0.3 V inside its range after the step                                                                                     | every corner                                                                  | at least 0.3, at most 2.7  | 0.71677                     | 0.65113  | ff_hot          | 0.65113   | 0.77986   |        | extracted core | top  | met              |
-| Start-up envelope peak over the settled amplitude, at both ends of the supply range                                                                         | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.0002 / 1.0001             | 1.0007   | ss_cold vdd=3.0 | 1         | 1.0007    |        | extracted core | top  | met              |
-| Start-up envelope peak over the settled amplitude at code 0, both ends of the supply range                                                                  | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.0011 / 1.0008             | 1.0033   | ss_cold vdd=3.0 | 1.0001    | 1.0033    |        | extracted core | top  | met              |
-| Start-up envelope peak over the settled amplitude at code 15, both ends of the supply range                                                                 | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.1925 / 1.549              | 1.8667   | ss_cold vdd=3.6 | 1.1925    | 1.8667    |        | extracted core | top  | missed           |
-| Loss conductance at the largest net tail over 0.7 k2 G2, the DC-stability bound of the core                                                                 | every corner, code 0 and 15                                                   | at most 1                  | 0.79939 / 0.56794           | 0.80983  | ss_cold code=0  | 0.56221   | 0.80983   |        | schematic      | top  | met              |
-| Loss conductance at the largest net tail over three times that at the settled tail, code 0                                                                  | every corner                                                                  | at least 1                 | 1.6253                      | 1.4195   | ff_hot          | 1.4195    | 1.8537    |        | extracted core | top  | met              |
-| Loss conductance at the largest net tail over three times that at the settled tail, code 15                                                                 | every corner                                                                  | at least 1                 | 1.1178                      | 1.106    | ff_hot          | 1.106     | 1.1178    |        | extracted core | top  | met              |
-| IO_I peak at code 0, the lowest bias, where the loop has the least proportional gain                                                                        | every corner                                                                  | at least 320, at most 480  | 378.76                      | 363.17   | ss_cold         | 363.17    | 378.76    | nA     | extracted core | top  | met              |
-| IO_I peak at code 15, the highest bias                                                                                                                      | every corner                                                                  | at least 320, at most 480  | 437.38                      | 450.5    | ff_hot          | 417.83    | 450.5     | nA     | extracted core | top  | met              |
-| Verilog-A model f0 against the transistors at code 0, the lowest bias                                                                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.99688                    | -1.3388  | ss_cold         | -1.3388   | -0.79273  | %      | model          | top  | met              |
-| Verilog-A model f0 against the transistors at code 15, in moderate inversion                                                                                | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | 0.15305                     | 0.42484  | ff_hot          | -0.079104 | 0.42484   | %      | model          | top  | met              |
-| Largest excursion of node A from VMID after the supply ramp                                                                                                 | every corner                                                                  | at most 100                | 12.058                      | 12.59    | ff_hot          | 11.905    | 12.59     | mV     | extracted core | top  | met              |
-| I path against the equalized Q path at 200 kHz                                                                                                              | every corner                                                                  | at least -1, at most 1     | -0.44496                    | -0.55336 | ff_hot          | -0.55336  | -0.37304  | deg    | schematic      | top  | met              |
-| Smallest margin above saturation of every bias source outside the core                                                                                      | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 545.07   | ss_cold vdd=3.0 | 545.07    | 545.99    | mV     | extracted core | top  | met              |
-| Smallest margin above saturation of the Y-stack sources of both cells                                                                                       | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 135.66   | ss_cold vdd=3.6 | 135.66    | 248.7     | mV     | schematic      | top  | met              |
-| Z1N gain k2 of XC2 as the model fits it from the DC cell bench at code 4                                                                                    | every corner, model against the transistors of the same bench, extracted core | at least 2, at most 2.5    | 2.2561                      | 2.2611   | ss_cold         | 2.2548    | 2.2611    |        | model          | top  | met              |
-| Mean of IO_I over the analysis window, 10% of the 400 nA amplitude                                                                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | 55.708 / 84.052             | 90.352   | ss_cold vdd=3.6 | 50.728    | 90.352    | nA     | extracted core | top  | missed (stretch) |
-| Mean of IO_Q over the analysis window, 10% of the 400 nA amplitude                                                                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | -13.184 / -38.427           | -47.231  | ss_cold vdd=3.6 | -47.231   | -5.3263   | nA     | extracted core | top  | missed (stretch) |
-| I path of the extracted core against its Q path at 200 kHz, node B driven and node A held                                                                   | every corner                                                                  | at least -2, at most 2     | -0.065566                   | -0.10584 | ss_cold         | -0.10584  | -0.011098 | deg    | extracted core | core | met              |
+| Parameter                                                                                                                                                   | Condition                                                                     | Limit                      | Typical (tt)                | Worst    | Where           | Least    | Greatest  | Unit   | Source         | Run  | Status           |
+|-------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------|----------------------------|-----------------------------|----------|-----------------|----------|-----------|--------|----------------|------|------------------|
+| Oscillation frequency at code 4 with the amplitude loop settled                                                                                             | every corner                                                                  | at least 150, at most 260  | 191.47                      | 169.31   | ss_cold         | 169.31   | 215.56    | kHz    | extracted core | top  | met              |
+| f0 at code 15 over f0 at code 0                                                                                                                             | every corner                                                                  | at least 3.5               | 3.7914                      | 3.7187   | ss_cold         | 3.7187   | 3.7914    |        | extracted core | top  | met              |
+| Phase of Io_Q against Io_I, less 90 degrees                                                                                                                 | every corner                                                                  | at least -2, at most 2     | -0.26076                    | -0.34666 | ff_hot          | -0.34666 | -0.26076  | deg    | extracted core | top  | met              |
+| Peak of Io_I, settled, at both ends of the supply range                                                                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 406.65 / 407.06             | 418.45   | ff_hot vdd=3.0  | 393.12   | 418.45    | nA     | extracted core | top  | met              |
+| Peak of Io_Q, settled, at both ends of the supply range                                                                                                     | every corner, 3.0 and 3.6 V                                                   | at least 320, at most 480  | 399.66 / 412.44             | 419.19   | ff_hot vdd=3.6  | 388.86   | 419.19    | nA     | extracted core | top  | met              |
+| Total harmonic distortion of Io_I with the loop settled                                                                                                     | every corner                                                                  | at most 2                  | 1.0048                      | 1.0277   | ff_hot          | 0.96234  | 1.0277    | %      | extracted core | top  | met              |
+| Cycles after the supply ramp until the amplitude stays within 10% of its final value                                                                        | every corner                                                                  | at most 150                | 68.811                      | 70.516   | ss_cold         | 60.01    | 70.516    | cycles | extracted core | top  | met              |
+| Mean supply current at code 4, bias and reference inputs included                                                                                           | tt                                                                            | at most 12                 | 8.5466                      | 8.5466   | tt              | 8.5466   | 8.5466    | uA     | extracted core | top  | met              |
+| Verilog-A model f0 against the transistors at the same corner, code 4                                                                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.98858                    | -1.1606  | ss_cold         | -1.1606  | -0.76306  | %      | model          | top  | met              |
+| The oscillator starts from the supply ramp and holds its amplitude                                                                                          | tt                                                                            | at least 200, at most 800  | 407.5                       | 407.5    | tt              | 407.5    | 407.5     | nA     | extracted core | top  | met              |
+| The oscillator starts from the supply ramp and holds its amplitude                                                                                          | every corner                                                                  | at least 200, at most 800  | 407.5                       | 393.12   | ss_cold         | 393.12   | 414.11    | nA     | extracted core | top  | met              |
+| Amplitude overshoot after a 10% step of the reference current                                                                                               | every corner                                                                  | at most 25                 | 0.059795                    | 0.059795 | tt              | 0.03477  | 0.059795  | %      | extracted core | top  | met              |
+| Phase of Io_Q against Io_I, less 90 degrees, at code 0                                                                                                      | every corner                                                                  | at least -2, at most 2     | -0.11129                    | -0.18379 | ff_hot          | -0.18379 | -0.069616 | deg    | extracted core | top  | met              |
+| Phase of Io_Q against Io_I, less 90 degrees, at code 15                                                                                                     | every corner                                                                  | at least -2, at most 2     | -0.54512                    | -0.72356 | ff_hot          | -0.72356 | -0.50589  | deg    | extracted core | top  | met              |
+| Total harmonic distortion of Io_I with the loop settled, at code 0                                                                                          | every corner                                                                  | at most 2                  | 1.1706                      | 1.5168   | ss_cold         | 0.9694   | 1.5168    | %      | extracted core | top  | met              |
+| Total harmonic distortion of Io_I with the loop settled, at code 15                                                                                         | every corner                                                                  | at most 2                  | 0.89167                     | 0.89167  | tt              | 0.83666  | 0.89167   | %      | extracted core | top  | met              |
+| Cycles after the supply ramp until the amplitude stays within 10% of its final value, at code 0                                                             | every corner                                                                  | at most 150                | 76.512                      | 82.55    | ss_cold         | 68.76    | 82.55     | cycles | extracted core | top  | met              |
+| Cycles after the supply ramp until the amplitude stays within 10% of its final value, at code 15                                                            | every corner                                                                  | at most 150                | 48.162                      | 48.162   | tt              | 35.31    | 48.162    | cycles | extracted core | top  | met              |
+| thd_typical                                                                                                                                                 | tt                                                                            | at most 0.5                | 1.0048                      | 1.0048   | tt              | 1.0048   | 1.0048    | %      | extracted core | top  | missed (stretch) |
+| Largest f0 change from 27 C over -40 to 85 C at code 4                                                                                                      | tt                                                                            | at most 5                  | 0.2991                      | 0.2991   | tt              | 0.2991   | 0.2991    | %      | extracted core | top  | met (stretch)    |
+| Rx x Ib / UT at the ends of the range, weak inversion kept (0.5 ideal)                                                                                      | every corner, code 0 and 15                                                   | at least 0.4, at most 0.75 | 0.51344 / 0.5836            | 0.49751  | ff_hot code=0   | 0.49751  | 0.61631   |        | schematic      | top  | met              |
+| Z1N gain k2 of XC2, which centres f0 and sets the DC-stability bound of the loss tail                                                                       | every corner                                                                  | at least 2, at most 2.5    | 2.2558                      | 2.2607   | ss_cold         | 2.2546   | 2.2607    |        | schematic      | top  | met              |
+| Rx x Ib / UT over temperature under the PTAT bias                                                                                                           | tt, -40, 27 and 85 C                                                          | at least 0.4, at most 0.75 | 0.54299 / 0.53422 / 0.52982 | 0.52982  | tt temp=85      | 0.52982  | 0.54299   |        | schematic      | top  | met              |
+| Oscillation returns after node A is pulled to either rail, a 0.1 V VMID step, a 20 uA pull on IRECT that trips the filter-node watchdog and IREF at a tenth | every corner, code 0, 4 and 15                                                | at least 1                 | 1 / 1 / 1                   | 1        | tt code=0       | 1        | 1         |        | extracted core | top  | met              |
+| Shortest restart hold over the power-up hold; the rail kicks must restart, so none reads 0                                                                  | every corner, code 0, 4 and 15                                                | at least 1                 | 1.0647 / 1.1698 / 1.6569    | 1.021    | ss_cold code=0  | 1.021    | 2.076     |        | extracted core | top  | met              |
+| Settled integrator level at least 0.3 V inside its range after the step                                                                                     | every corner                                                                  | at least 0.3, at most 2.7  | 0.71566                     | 0.65012  | ff_hot          | 0.65012  | 0.77857   |        | extracted core | top  | met              |
+| Start-up envelope peak over the settled amplitude, at both ends of the supply range                                                                         | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.0003 / 1.0001             | 1.0007   | ss_cold vdd=3.0 | 1        | 1.0007    |        | extracted core | top  | met              |
+| Start-up envelope peak over the settled amplitude at code 0, both ends of the supply range                                                                  | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.0012 / 1.0008             | 1.0034   | ss_cold vdd=3.0 | 1.0002   | 1.0034    |        | extracted core | top  | met              |
+| Start-up envelope peak over the settled amplitude at code 15, both ends of the supply range                                                                 | every corner, 3.0 and 3.6 V                                                   | at most 1.5                | 1.1606 / 1.3465             | 1.5295   | ff_hot vdd=3.6  | 1.1023   | 1.5295    |        | extracted core | top  | missed           |
+| Loss conductance at the largest net tail over 0.7 k2 G2, the DC-stability bound of the core                                                                 | every corner, code 0 and 15                                                   | at most 1                  | 0.79939 / 0.56794           | 0.80983  | ss_cold code=0  | 0.56221  | 0.80983   |        | schematic      | top  | met              |
+| Loss conductance at the largest net tail over three times that at the settled tail, code 0                                                                  | every corner                                                                  | at least 1                 | 1.6288                      | 1.426    | ff_hot          | 1.426    | 1.8181    |        | extracted core | top  | met              |
+| Loss conductance at the largest net tail over three times that at the settled tail, code 15                                                                 | every corner                                                                  | at least 1                 | 1.0832                      | 1.0642   | ff_hot          | 1.0642   | 1.0832    |        | extracted core | top  | met              |
+| IO_I peak at code 0, the lowest bias, where the loop has the least proportional gain                                                                        | every corner                                                                  | at least 320, at most 480  | 384.89                      | 367.95   | ss_cold         | 367.95   | 384.89    | nA     | extracted core | top  | met              |
+| IO_I peak at code 15, the highest bias                                                                                                                      | every corner                                                                  | at least 320, at most 480  | 412.2                       | 414.15   | ff_hot          | 400.35   | 414.15    | nA     | extracted core | top  | met              |
+| Verilog-A model f0 against the transistors at code 0, the lowest bias                                                                                       | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.89831                    | -1.1916  | ss_cold         | -1.1916  | -0.73582  | %      | model          | top  | met              |
+| Verilog-A model f0 against the transistors at code 15, in moderate inversion                                                                                | every corner, model against the transistors of the same bench, extracted core | at least -3, at most 3     | -0.8999                     | -0.99547 | ss_cold         | -0.99547 | -0.72607  | %      | model          | top  | met              |
+| Largest excursion of node A from VMID after the supply ramp                                                                                                 | every corner                                                                  | at most 100                | 12.204                      | 12.748   | ff_hot          | 12.035   | 12.748    | mV     | extracted core | top  | met              |
+| I path against the equalized Q path at 200 kHz                                                                                                              | every corner                                                                  | at least -1, at most 1     | -0.44496                    | -0.55336 | ff_hot          | -0.55336 | -0.37304  | deg    | schematic      | top  | met              |
+| Smallest margin above saturation of every bias source outside the core                                                                                      | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 545.04   | ss_cold vdd=3.0 | 545.04   | 545.97    | mV     | extracted core | top  | met              |
+| Smallest margin above saturation of the Y-stack sources of both cells                                                                                       | ss_cold, 3.0 and 3.6 V                                                        | at least 50                | not run at tt               | 135.66   | ss_cold vdd=3.6 | 135.66   | 248.7     | mV     | schematic      | top  | met              |
+| Z1N gain k2 of XC2 as the model fits it from the DC cell bench at code 4                                                                                    | every corner, model against the transistors of the same bench, extracted core | at least 2, at most 2.5    | 2.2561                      | 2.2611   | ss_cold         | 2.2548   | 2.2611    |        | model          | top  | met              |
+| Mean of IO_I over the analysis window, 10% of the 400 nA amplitude                                                                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | 55.471 / 83.897             | 90.142   | ss_cold vdd=3.6 | 50.532   | 90.142    | nA     | extracted core | top  | missed (stretch) |
+| Mean of IO_Q over the analysis window, 10% of the 400 nA amplitude                                                                                          | every corner, 3.0 and 3.6 V                                                   | at least -40, at most 40   | -12.703 / -37.995           | -46.77   | ss_cold vdd=3.6 | -46.77   | -4.8564   | nA     | extracted core | top  | missed (stretch) |
+| I path of the extracted core against its Q path at 200 kHz, node B driven and node A held                                                                   | every corner                                                                  | at least -2, at most 2     | -0.065566                   | -0.10584 | ss_cold         | -0.10584 | -0.011098 | deg    | extracted core | core | met              |
 
-The sign-off reports these rows as missed: thd_typical (1.0056% at tt), start_peak_code_15 (1.8667 at ss_cold vdd=3.6), output_dc_i (90.352 nA at ss_cold vdd=3.6), output_dc_q (-47.231 nA at ss_cold vdd=3.6), output_dc_i_mismatch (292.13 nA at tt sample 17), output_dc_q_mismatch (-232.27 nA at tt sample 1).
+The sign-off reports these rows as missed: thd_typical (1.0048% at tt), start_peak_code_15 (1.5295 at ff_hot vdd=3.6), output_dc_i (90.142 nA at ss_cold vdd=3.6), output_dc_q (-46.77 nA at ss_cold vdd=3.6), output_dc_i_mismatch (284.58 nA at tt sample 20), output_dc_q_mismatch (-142.56 nA at tt sample 5).
 
 ## 5 Typical curves
 
@@ -116,7 +120,7 @@ The waveforms come from the osc bench at tt on the extracted core. The supply ra
 
 ![IO_I and IO_Q at tt](datasheet_waves.png)
 
-The spectrum of IO_I is taken over the last 20 whole cycles of the same run. At tt the sign-off gives a THD of 1.0056% on IO_I and a quadrature error of -0.26066 deg.
+The spectrum of IO_I is taken over the last 20 whole cycles of the same run. At tt the sign-off gives a THD of 1.0048% on IO_I and a quadrature error of -0.26076 deg.
 
 ![Spectrum of IO_I at tt](datasheet_spectrum.png)
 
@@ -128,21 +132,24 @@ The histograms show the 30 fixed-seed mismatch samples of the osc bench at tt on
 
 The spreads of Rx and of C1/C2 are judged on sigma/mean, and every other mismatch row sample by sample. The table below lists every mismatch row.
 
-| Parameter                                                                            | Condition                      | Limit                     | Typical (tt) | Worst      | Where                        | Least      | Greatest   | Unit   | Source         | Run | Status           |
-|--------------------------------------------------------------------------------------|--------------------------------|---------------------------|--------------|------------|------------------------------|------------|------------|--------|----------------|-----|------------------|
-| Spread of X resistance at code 4, bias mirror included                               | sigma/mean of 30 samples at tt | at most 0.04              | 0.036368     | 0.036368   | tt, sigma/mean of 30 samples | 0.036368   | 0.036368   |        | schematic      | top | met              |
-| Spread of the C1 to C2 ratio of the unit arrays                                      | sigma/mean of 30 samples at tt | at most 0.005             | 0.00015447   | 0.00015447 | tt, sigma/mean of 30 samples | 0.00015447 | 0.00015447 |        | schematic      | top | met              |
-| Error of the rectified mean at the nominal input amplitude, every sample             | 30 samples at tt               | at least -8, at most 8    | per sample   | 6.3381     | tt sample 21                 | 1.6009     | 6.3381     | %      | schematic      | top | met              |
-| f0 at code 4 in every mismatch sample of the whole oscillator                        | 30 samples at tt               | at least 150, at most 260 | per sample   | 181.85     | tt sample 13                 | 181.85     | 195.79     | kHz    | extracted core | top | met              |
-| Quadrature error in every mismatch sample of the whole oscillator                    | 30 samples at tt               | at least -2, at most 2    | per sample   | -1.55      | tt sample 27                 | -1.55      | 0.57872    | deg    | extracted core | top | met              |
-| Peak of Io_I, settled, in every mismatch sample of the whole oscillator              | 30 samples at tt               | at least 320, at most 480 | per sample   | 430.47     | tt sample 17                 | 378.13     | 430.47     | nA     | extracted core | top | met              |
-| Peak of Io_Q, settled, in every mismatch sample of the whole oscillator              | 30 samples at tt               | at least 320, at most 480 | per sample   | 356.33     | tt sample 30                 | 356.33     | 431.89     | nA     | extracted core | top | met              |
-| THD of Io_I, settled, in every mismatch sample of the whole oscillator               | 30 samples at tt               | at most 2                 | per sample   | 1.1954     | tt sample 17                 | 0.90413    | 1.1954     | %      | extracted core | top | met              |
-| Settling after the supply ramp in every mismatch sample of the whole oscillator      | 30 samples at tt               | at most 150               | per sample   | 132.57     | tt sample 12                 | 23.826     | 132.57     | cycles | extracted core | top | met              |
-| Start-up envelope peak over the settled amplitude at code 4 in every mismatch sample | 30 samples at tt               | at most 1.5               | per sample   | 1.2622     | tt sample 1                  | 1          | 1.2622     |        | extracted core | top | met              |
-| Settled integrator level at least 0.3 V inside its range in every mismatch sample    | 30 samples at tt               | at least 0.3, at most 2.7 | per sample   | 0.68284    | tt sample 13                 | 0.68284    | 0.74004    | V      | extracted core | top | met              |
-| Mean of IO_I in every mismatch sample                                                | 30 samples at tt               | at least -40, at most 40  | per sample   | 292.13     | tt sample 17                 | -108.57    | 292.13     | nA     | extracted core | top | missed (stretch) |
-| Mean of IO_Q in every mismatch sample                                                | 30 samples at tt               | at least -40, at most 40  | per sample   | -232.27    | tt sample 1                  | -232.27    | 87.466     | nA     | extracted core | top | missed (stretch) |
+| Parameter                                                                                  | Condition                      | Limit                     | Typical (tt) | Worst      | Where                        | Least      | Greatest   | Unit   | Source         | Run | Status           |
+|--------------------------------------------------------------------------------------------|--------------------------------|---------------------------|--------------|------------|------------------------------|------------|------------|--------|----------------|-----|------------------|
+| Spread of X resistance at code 4, bias mirror included                                     | sigma/mean of 30 samples at tt | at most 0.04              | 0.032167     | 0.032167   | tt, sigma/mean of 30 samples | 0.032167   | 0.032167   |        | schematic      | top | met              |
+| Spread of the C1 to C2 ratio of the unit arrays                                            | sigma/mean of 30 samples at tt | at most 0.005             | 0.00015447   | 0.00015447 | tt, sigma/mean of 30 samples | 0.00015447 | 0.00015447 |        | schematic      | top | met              |
+| Error of the rectified mean at the nominal input amplitude, every sample                   | 30 samples at tt               | at least -8, at most 8    | per sample   | 6.3381     | tt sample 21                 | 1.6009     | 6.3381     | %      | schematic      | top | met              |
+| f0 at code 4 in every mismatch sample of the whole oscillator                              | 30 samples at tt               | at least 150, at most 260 | per sample   | 184.87     | tt sample 4                  | 184.87     | 196.74     | kHz    | extracted core | top | met              |
+| Quadrature error in every mismatch sample of the whole oscillator                          | 30 samples at tt               | at least -2, at most 2    | per sample   | -1.1767    | tt sample 9                  | -1.1767    | 0.96545    | deg    | extracted core | top | met              |
+| Peak of Io_I, settled, in every mismatch sample of the whole oscillator                    | 30 samples at tt               | at least 320, at most 480 | per sample   | 424.03     | tt sample 13                 | 392.47     | 424.03     | nA     | extracted core | top | met              |
+| Peak of Io_Q, settled, in every mismatch sample of the whole oscillator                    | 30 samples at tt               | at least 320, at most 480 | per sample   | 454.74     | tt sample 13                 | 368.81     | 454.74     | nA     | extracted core | top | met              |
+| THD of Io_I, settled, in every mismatch sample of the whole oscillator                     | 30 samples at tt               | at most 2                 | per sample   | 1.1402     | tt sample 20                 | 0.89634    | 1.1402     | %      | extracted core | top | met              |
+| Settling after the supply ramp in every mismatch sample of the whole oscillator            | 30 samples at tt               | at most 150               | per sample   | 144.21     | tt sample 15                 | 27.107     | 144.21     | cycles | extracted core | top | met              |
+| Start-up envelope peak over the settled amplitude at code 4 in every mismatch sample       | 30 samples at tt               | at most 1.5               | per sample   | 1.3069     | tt sample 8                  | 1          | 1.3069     |        | extracted core | top | met              |
+| Settled integrator level at least 0.3 V inside its range in every mismatch sample          | 30 samples at tt               | at least 0.3, at most 2.7 | per sample   | 0.67181    | tt sample 24                 | 0.67181    | 0.75916    | V      | extracted core | top | met              |
+| Settling after the supply ramp at code 15 in every mismatch sample of the whole oscillator | 30 samples at tt               | at most 150               | per sample   | 115.77     | tt sample 15                 | 25.432     | 115.77     | cycles | extracted core | top | met              |
+| Quadrature error at code 15 in every mismatch sample of the whole oscillator               | 30 samples at tt               | at least -2, at most 2    | per sample   | -1.4344    | tt sample 9                  | -1.4344    | 0.58447    | deg    | extracted core | top | met              |
+| THD of Io_I at code 15, settled, in every mismatch sample of the whole oscillator          | 30 samples at tt               | at most 2                 | per sample   | 0.99271    | tt sample 8                  | 0.79623    | 0.99271    | %      | extracted core | top | met              |
+| Mean of IO_I in every mismatch sample                                                      | 30 samples at tt               | at least -40, at most 40  | per sample   | 284.58     | tt sample 20                 | -191.44    | 284.58     | nA     | extracted core | top | missed (stretch) |
+| Mean of IO_Q in every mismatch sample                                                      | 30 samples at tt               | at least -40, at most 40  | per sample   | -142.56    | tt sample 5                  | -142.56    | 117.34     | nA     | extracted core | top | missed (stretch) |
 
 ## 7 Output DC
 
@@ -150,11 +157,11 @@ The output DC is the mean of each output over the analysis window of the osc ben
 
 | Corner  | IO_I at 3.0 V (nA) | IO_I at 3.6 V (nA) | IO_Q at 3.0 V (nA) | IO_Q at 3.6 V (nA) |
 |---------|--------------------|--------------------|--------------------|--------------------|
-| tt      | +55.708            | +84.052            | -13.184            | -38.427            |
-| ss_cold | +63.431            | +90.352            | -24.293            | -47.231            |
-| ff_hot  | +50.728            | +83.926            | -5.3263            | -37.329            |
+| tt      | +55.471            | +83.897            | -12.703            | -37.995            |
+| ss_cold | +63.131            | +90.142            | -23.792            | -46.77             |
+| ff_hot  | +50.532            | +83.805            | -4.8564            | -36.913            |
 
-Over the 30 mismatch samples at tt the output DC spreads IO_I from -108.57 to 292.13 nA and IO_Q from -232.27 to 87.466 nA.
+Over the 30 mismatch samples at tt the output DC spreads IO_I from -191.44 to 284.58 nA and IO_Q from -142.56 to 117.34 nA.
 
 ## 8 f0 against supply and temperature
 
@@ -162,34 +169,36 @@ The table gives f0 of the osc bench on the extracted core at each corner and sup
 
 | Corner  | Temperature (C) | f0 at 3.0 V (kHz) | f0 at 3.3 V (kHz) | f0 at 3.6 V (kHz) | f0 code 15 / code 0 |
 |---------|-----------------|-------------------|-------------------|-------------------|---------------------|
-| tt      | 27              | 187.88            | 191.44            | 195.26            | 3.7948              |
-| ss_cold | -40             | 169.28            | not run           | 177.21            | 3.72                |
-| ff_hot  | 85              | 208.04            | not run           | 215.54            | 3.7973              |
+| tt      | 27              | 187.9             | 191.47            | 195.29            | 3.7914              |
+| ss_cold | -40             | 169.31            | not run           | 177.24            | 3.7187              |
+| ff_hot  | 85              | 208.05            | not run           | 215.56            | 3.7914              |
 
-The drift bench runs the oscillator at tt and 3.3 V at -40, 27 and 85 C under the PTAT bias, where f0 is 190.87, 191.44 and 191.32 kHz. The largest change from 27 C is 0.30157%.
+The drift bench runs the oscillator at tt and 3.3 V at -40, 27 and 85 C under the testbench's PTAT source, which has 1 Gohm to VDD beside it, and there f0 is 190.9, 191.47 and 191.34 kHz. The largest change from 27 C is 0.2991%. The 1 Gohm adds a nearly constant few nA, a larger share of the smaller cold current, which cancels most of the cold drift, so the figure holds for that source only. With an exactly PTAT input the drift is larger: -0.87% at -40 C in a probe of the osc harness at tt and 3.3 V on the extracted core.
 
 ## 9 f0 against code
 
 The model f0 at every code comes from the model bench at each corner, which fits the Verilog-A model to block benches at codes 0, 4 and 15 and runs it at all 16 codes (doc/sweep_tune.csv, written by python3 -m model table, as make sweep-tune does). At codes 0, 4 and 15 the same file holds f0 of the transistor circuit on the extracted core. Rows model_f0_code_0, model_f0 and model_f0_code_15 of section 4 judge the model there. The table gives both at each corner.
 
+The table holds for the testbenches' bias sources, 100 nA on IPTAT and IREF each with 1 Gohm to VDD beside it, so that each diode takes a few nA more than 100 nA. With exactly 100 nA on both inputs the transistors run about 2.2% slower at every code, and the table lies more than 3% above them at codes 1 and 3: 3.3 and 3.6% at tt, 3.5 and 4.2% at ss_cold and 3.1 and 3.3% at ff_hot (probes of the osc harness with VMID through 1 kohm, extracted core).
+
 | Code | tt model (kHz) | tt transistors (kHz) | ss_cold model (kHz) | ss_cold transistors (kHz) | ff_hot model (kHz) | ff_hot transistors (kHz) |
 |------|----------------|----------------------|---------------------|---------------------------|--------------------|--------------------------|
-| 0    | 102.99         | 103.89               | 91.52               | 92.605                    | 116.22             | 116.93                   |
-| 1    | 125.52         | not run              | 111.33              | not run                   | 141.64             | not run                  |
-| 2    | 147.4          | not run              | 130.48              | not run                   | 166.33             | not run                  |
-| 3    | 168.71         | not run              | 149.11              | not run                   | 190.39             | not run                  |
-| 4    | 189.54         | 191.39               | 167.29              | 169.23                    | 213.89             | 215.47                   |
-| 5    | 209.92         | not run              | 185.07              | not run                   | 236.88             | not run                  |
-| 6    | 229.9          | not run              | 202.48              | not run                   | 259.41             | not run                  |
-| 7    | 249.51         | not run              | 219.55              | not run                   | 281.51             | not run                  |
-| 8    | 268.76         | not run              | 236.31              | not run                   | 303.22             | not run                  |
-| 9    | 287.69         | not run              | 252.77              | not run                   | 324.55             | not run                  |
-| 10   | 306.32         | not run              | 268.95              | not run                   | 345.55             | not run                  |
-| 11   | 324.66         | not run              | 284.88              | not run                   | 366.21             | not run                  |
-| 12   | 342.72         | not run              | 300.55              | not run                   | 386.57             | not run                  |
-| 13   | 360.52         | not run              | 315.99              | not run                   | 406.64             | not run                  |
-| 14   | 378.08         | not run              | 331.2               | not run                   | 426.43             | not run                  |
-| 15   | 395.4          | 394.75               | 346.2               | 346.42                    | 445.95             | 444.04                   |
+| 0    | 102.95         | 103.89               | 91.636              | 92.742                    | 116.06             | 116.92                   |
+| 1    | 125.6          | not run              | 111.47              | not run                   | 141.69             | not run                  |
+| 2    | 147.52         | not run              | 130.62              | not run                   | 166.46             | not run                  |
+| 3    | 168.81         | not run              | 149.2               | not run                   | 190.49             | not run                  |
+| 4    | 189.54         | 191.44               | 167.31              | 169.27                    | 213.88             | 215.53                   |
+| 5    | 209.78         | not run              | 184.97              | not run                   | 236.69             | not run                  |
+| 6    | 229.56         | not run              | 202.23              | not run                   | 258.95             | not run                  |
+| 7    | 248.91         | not run              | 219.12              | not run                   | 280.73             | not run                  |
+| 8    | 267.86         | not run              | 235.65              | not run                   | 302.04             | not run                  |
+| 9    | 286.43         | not run              | 251.84              | not run                   | 322.91             | not run                  |
+| 10   | 304.64         | not run              | 267.72              | not run                   | 343.38             | not run                  |
+| 11   | 322.53         | not run              | 283.3               | not run                   | 363.47             | not run                  |
+| 12   | 340.09         | not run              | 298.6               | not run                   | 383.19             | not run                  |
+| 13   | 357.35         | not run              | 313.62              | not run                   | 402.56             | not run                  |
+| 14   | 374.31         | not run              | 328.38              | not run                   | 421.6              | not run                  |
+| 15   | 391            | 394.55               | 342.9               | 346.34                    | 440.33             | 443.55                   |
 
 ![f0 against code](sweep_tune.png)
 
@@ -205,9 +214,9 @@ The items below are open in this revision. CI prints them with every sign-off ru
 
 These rows of the sign-off are not met yet:
 
-- Start-up envelope peak over the settled amplitude at code 15, both ends of the supply range (row start_peak_code_15). Start-up envelope peak at code 15 1.52 to 1.87 times the settled amplitude at ss_cold, at tt 3.6 V and at ff_hot 3.6 V (tune, extracted core; 1.18 and 1.29 at tt and ff_hot 3.0 V) against 1.5, after three recorded attempts (doc/attempts, start_peak_code_15_1 to 3; design failures, entries 38, 39 and 43): the start trim would need a term that scales with the code and falls with temperature, and the step at the release follows node A's DC current, which the outputs revision nulls.
+- Start-up envelope peak over the settled amplitude at code 15, both ends of the supply range (row start_peak_code_15). Start-up envelope peak at code 15 1.53 times the settled amplitude at ff_hot 3.6 V (tune, extracted core, whole sign-off run of the start-boost revision; 1.10 to 1.49 at the other corners and supplies) against 1.5, after three recorded attempts (doc/attempts, start_peak_code_15_1 to 3; design failures, entries 38, 39, 43 and 44): the start trim would need a term that scales with the code and falls with temperature, and the step at the release follows node A's DC current, which the outputs revision nulls. In the 30 samples at code 15, which no peak row judges, the peak reaches 2.34 (osc_hi, sample 8).
 
 These parts of the project are not built yet:
 
-- THD of IO_I 1.02% at tt against the 0.5% stretch row: the cause is the rectifier input kicking back into the I mirror of exccii_b (design failure notes, entry 31); the input buffer that removes it moves the I path 2.2 degrees against the Q replica, which is drawn in the core, so it is not built.
-- Stretch rows output_dc_i and output_dc_q missed: 51 to 91 nA on IO_I and down to -47 nA on IO_Q over the three corners and both supplies with nominal devices and -108 to +292 nA (IO_I) and -232 to +88 nA (IO_Q) over the 30 samples at tt (osc, extracted core); not worked on in this revision.
+- THD of IO_I 1.00% at tt against the 0.5% stretch row: the cause is the rectifier input kicking back into the I mirror of exccii_b (design failure notes, entry 31); the input buffer that removes it moves the I path 2.2 degrees against the Q replica, which is drawn in the core, so it is not built.
+- Stretch rows output_dc_i and output_dc_q missed: 51 to 90 nA on IO_I and down to -47 nA on IO_Q over the three corners and both supplies with nominal devices and -191 to +285 nA (IO_I) and -143 to +117 nA (IO_Q) over the 30 samples at tt (osc, extracted core, whole sign-off run of the start-boost revision); not worked on in this revision.

@@ -452,3 +452,70 @@ the slow growth of code 15 at ff_hot and 3.0 V, and raised its start-up peak
 from 1.29 to 1.77 (tune at ff_hot, 3.0 V). It now counts on its own timer
 TMR2, emptied by every hold, and opens the clamp about four holds after the
 release, where the forced start settles in 125 cycles with a peak of 1.18.
+
+## 44. Start-up at code 15 under mismatch
+Over the 30 samples at tt and code 15, four samples settled 175 to 272
+cycles after the ramp, sample 13 restarted every 141 us for good and sample
+12 stopped ngspice in its regrowth (osc_hi, extracted core, before the fix).
+The start level of C_int is a fixed share of BIASOK and IREF, and mismatch
+moves the critical tail of code 15 to either side of it. A sample whose
+start tail lay above its critical tail either armed on the burst after the
+release and then decayed under the amplitude-lost level, so that watchdog
+restarted it into the same start, or did not arm, waited for the arm
+timeout and overshot to three times its settled amplitude. The fix acts at
+codes 8 to 15 only. A start boost lowers the net tail in proportion to the
+shortfall of the rectified current under half its target, enabled about one
+hold after the release (BOFF), so a start above the critical tail still
+grows; once BOFF falls the boost replaces the amplitude-lost restart there.
+A first cut passed that restart at codes 0 to 7 through a PMOS gated by
+CODE3, which cannot pull WDOG below its threshold, so after an IREF dip at
+code 0 and ss_cold the timer emptied only in part and the amplitude was
+still 11% short at the end of the record (recovery at ss_cold, extracted
+core); an NMOS pass driven by an inverter of CODE3 replaced it.
+The arm timeout comes 2.7 holds after the release instead of 4.7. The
+rectifier bias is doubled, which brought THD at code 15 from 1.4 to 0.9%
+and needed 0.04 BIASOK more start level. A boost gain of 12 left the
+boost capped by the rectifier's floor of about a fifth of its target with
+no signal; it went to 36. Probes that did not serve (osc_hi and tune decks,
+extracted core): C_int three times larger rang at ff_hot; a ramp of C_int
+from the release or a faster descent gave peaks of 2.4 to 3.4 and 140 to
+190 cycles; twice the proportional gain at code 15 peaked at 1.89 with
+nominal devices (tt, 3.0 V); a boost active from the release peaked at 1.6
+to 2.1 with nominal devices; the fast attack could not help, since it never
+conducts at code 15; half the added start level raised the peaks.
+
+## 45. Start-up burst at code 4 in a new draw of the samples
+The devices added for entry 44 draw their own mismatch values, so the 30
+fixed-seed samples became a new draw, and in it sample 8 at code 4 peaked at
+1.90 and sample 11 at 1.50 times the settled amplitude (osc at tt, extracted
+core). The old circuit with those devices present but tied to VSS gave 1.87
+on sample 8, and without them 1.00, so the draw and not the change made the
+burst. In sample 8 the release steps IO_I by its DC of 175 nA and the start
+tail lies far under the critical tail, so the oscillation grows 1.38 times a
+cycle, faster than the proportional path follows, and the fast attack above
+2 IREF, 1.27 times the settled peak of Irect, acted only near 1.6 times the
+settled amplitude. A lower threshold for good caught the burst (MF1 at 42u,
+1.19 IREF: sample 8 at 1.30; at the plan's 1.3 IREF, 38.5u, 1.47; at 35u
+1.59; twice the gain at 35u 1.55; probes of the osc deck at tt, extracted
+core), but under the settled peak of pi/2 IREF the fast attack then grazed
+every settled peak through its slow node, which the model, whose fast attack
+acts at once, could not follow: model f0 came out 5.0, 7.7 and 3.2% low at
+codes 4, 0 and 15 (model bench, whole sign-off run), and sample 8 of code 15
+settled in 190 cycles (osc_hi). MF1B and the switch MFB now add the share
+that puts the threshold at 1.19 IREF only while BOFF is high, in the hold and
+about one hold after the release, so the settled loop keeps the threshold of
+2 IREF. Sample 8 then peaked at 1.32 and sample 11 at 1.29, and the nominal
+part kept 1.00% THD and 401 nA (probes of the osc deck at tt, extracted
+core).
+
+## 46. Solver stops after the start share was added
+With MF1B and MFB in place, the recovery run at ss_cold and code 0 stopped
+with 'timestep too small' at 2.96 ms, 70 us after the release that follows
+the VMID step, and the loop deck of the model bench landed on a wrong DC
+point in 4 of its 1960 points at code 15 and tt, which made the model settle
+8% low in f0 there (whole sign-off run). Neither came from the circuit: the
+same recovery run without the two devices, or with 1 Tohm from every node to
+ground, ran through, and so did the loop deck with that shunt (probes,
+extracted core). The transient decks and the loop deck now carry rshunt =
+1e12, 1 pA at 1 V, about 0.1% of the 1 nA that the integral path of C_int
+carries.

@@ -39,7 +39,8 @@ with V_cint counted from the start level LVL of the start-up block and V_on
 the height of LVL above the threshold of the trim device. C_int charges
 with a_r I_rect - I_c0. OpenVAF models are continuous in time, so the
 start-up block (hold, release timer, seed, watchdogs, arm and its timeout,
-servo release) is not modelled.
+servo release) is not modelled, and neither are the start boost of codes 8
+to 15 and the start share of the fast attack, which the loop deck holds off.
 The model starts from a seed of 3.4 mV on node A with C_int at LVL.
 
 ## 2 Parameters
@@ -100,8 +101,9 @@ corner on 1766d88 (`signoff sim`, block benches on the extracted core).
 | C_int (pF) | integrator capacitance | 2.23 | 2.44 | 2.01 |
 | tau_servo (us) | DC servo of the rectifier | 5.7 | 7.0 | 4.8 |
 
-Since that run the limit of the tail has gone from 7 to 11 Ib and the start
-level to 0.95 BIASOK less 0.16 IREF. The model bench fits both again in
+Since that run the limit of the tail has gone from 7 to 11 Ib, the start
+level to 0.95 BIASOK less 0.16 IREF, and the rectifier bias of codes 8 to 15
+has doubled. The model bench fits both again in
 every sign-off run, and writes the fits of each corner to fits.json in its
 run folder.
 
