@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 4480 1610 0 0 {name=l925 lab=PF}
 C {devices/lab_pin.sym} 4520 1580 2 0 {name=l926 lab=BD}
 C {devices/lab_pin.sym} 4520 1610 2 0 {name=l927 lab=VSS}
 C {devices/lab_pin.sym} 4520 1640 2 0 {name=l928 lab=VSS}
-T {filtered Irect/20, half of MP2 so PF keeps its pole} 4580 1590 0 0 0.2 0.2 {}
+T {filtered Irect/20, half of MP2; its gate loads PF, whose pole the model bench fits anew in every run} 4580 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4700 1610 0 0 {name=MBD w=1u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4680 1610 0 0 {name=l929 lab=BD}
 C {devices/lab_pin.sym} 4720 1580 2 0 {name=l930 lab=BD}
