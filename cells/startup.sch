@@ -365,7 +365,7 @@ T {0.15 of MT, 4 nA at code 4} 3980 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 1460 0 0 {name=CT2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3900 1430 2 0 {name=l365 lab=TMR2}
 C {devices/lab_pin.sym} 3900 1490 2 0 {name=l366 lab=VSS}
-T {0.6 pF, BOFF falls about one hold after the release, the timeout about 2.7 holds after it at codes 8 to 15 and 4.7 below} 3980 1450 0 0 0.2 0.2 {}
+T {0.6 pF, BOFF falls about one hold after the release, the timeout about 2.7 holds after it} 3980 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 1600 0 0 {name=MT2R w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3880 1600 0 0 {name=l367 lab=HOLD}
 C {devices/lab_pin.sym} 3920 1570 2 0 {name=l368 lab=TMR2}
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 3280 1300 0 0 {name=l341 lab=TMR2}
 C {devices/lab_pin.sym} 3320 1270 2 0 {name=l342 lab=VDD}
 C {devices/lab_pin.sym} 3320 1300 2 0 {name=l343 lab=VDD}
 C {devices/lab_pin.sym} 3320 1330 2 0 {name=l344 lab=TMRL}
-T {weak, so at codes 8 to 15 TMRL falls near 1.5 V of TMR2, about 2.7 holds after the release, which gives a part that the boost holds under the arm level its integral path sooner} 3380 1280 0 0 0.2 0.2 {}
+T {weak, so TMRL falls near 1.5 V of TMR2, about 2.7 holds after the release at every code: well after the arm of a start that grows, and early enough that a start held under the arm level still settles in time} 3380 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1400 0 0 {name=MTHN w=0.5u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3280 1400 0 0 {name=l345 lab=TMR2}
 C {devices/lab_pin.sym} 3320 1370 2 0 {name=l346 lab=TMRL}
@@ -418,15 +418,3 @@ T {Start level at codes 8 to 15} 4300 -200 0 0 0.3 0.3 {}
 T {Boost enable} 4300 320 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 4200 820 0 0 {name=p13 lab=CODE3}
 C {devices/opin.sym} 4600 820 0 0 {name=p14 lab=BOFF}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1300 0 0 {name=MTHP2 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3680 1300 0 0 {name=l919 lab=TMR2}
-C {devices/lab_pin.sym} 3720 1270 2 0 {name=l920 lab=TQ}
-C {devices/lab_pin.sym} 3720 1300 2 0 {name=l921 lab=VDD}
-C {devices/lab_pin.sym} 3720 1330 2 0 {name=l922 lab=TMRL}
-T {strong, so at codes 0 to 7 TMRL falls only once TMR2 is within about 0.8 V of VDD, about 4.7 holds after the release} 3780 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1140 0 0 {name=MTHQ w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3680 1140 0 0 {name=l923 lab=CODE3}
-C {devices/lab_pin.sym} 3720 1110 2 0 {name=l924 lab=VDD}
-C {devices/lab_pin.sym} 3720 1140 2 0 {name=l925 lab=VDD}
-C {devices/lab_pin.sym} 3720 1170 2 0 {name=l926 lab=TQ}
-T {switch, off at codes 8 to 15} 3780 1120 0 0 0.2 0.2 {}

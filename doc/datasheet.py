@@ -38,7 +38,7 @@ CURRENT_FLOOR = 1e-9
 
 # The netlist column of values.csv reads "schematic" for every row, but the
 # core runs extracted in these benches, so the source is taken from the bench.
-EXTRACTED = {"osc", "osc_hi", "tune", "agc", "drift", "recovery", "headroom"}
+EXTRACTED = {"osc", "osc_hi", "osc_ramp", "tune", "agc", "drift", "recovery", "headroom"}
 SCHEMATIC = {"rx", "pathphase", "cellheadroom", "rect", "capratio", "taillimit"}
 
 HISTOGRAMS = [
@@ -422,17 +422,20 @@ def render(data):
     add("The sign-off runs at the corners below. Every row runs at code 4 unless its "
         "condition names a code, and at the supply of its corner unless it names one.\n")
     add("The settling rows count cycles after a supply ramp from 0 to VDD in 10 us, as in "
-        "the testbenches, and hold for that ramp only. In a probe of the osc deck at ss_cold "
+        "the testbenches, and hold for that ramp only. VMID and both bias currents are "
+        "present from the start of the record in every bench but osc_ramp, where they rise "
+        "with the supply over the same ramp. In a probe of the osc deck at ss_cold "
         "and code 4 on the extracted core, with VDD ramped from 0 to 3.0 V in 5 ms and VMID "
         "and both bias currents rising with it, the clamp of C_int opened before the core "
-        "could oscillate, the integrator ran C_int down to 0.08 V, and the oscillation that "
+        "could oscillate, the integrator ran C_int down to 0.04 V, and the oscillation that "
         "began near 2.3 V reached 720 nA, 1.83 times its settled amplitude, while C_int "
-        "climbed back. It settled 249 cycles after the end of the ramp, so a 5 ms ramp at "
+        "climbed back. It settled 274 cycles after the end of the ramp, so a 5 ms ramp at "
         "ss_cold fails the 150-cycle settling row.\n")
     add(table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"],
               [[name, corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
                 corner.get("cap", "typical")] for name, corner in corners.items()]))
-    add("In the osc, tune, agc, drift, recovery and headroom benches the core (both "
+    add("In the osc, osc_hi, osc_ramp, tune, agc, drift, recovery and headroom benches "
+        "the core (both "
         "EX-CCCII cells and the C1/C2 arrays) is extracted from the layout and every other "
         "block is a schematic. The rx, pathphase, cellheadroom and rect benches place cells "
         "alone from their schematics, and capratio contains the capacitor arrays of the kit. "

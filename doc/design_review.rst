@@ -670,7 +670,7 @@ the extracted core unless the cell names another run.
      - medium
      - confirmed in part: such a part grows once the arm timeout opens the
        clamp, which at codes 8 to 15 now falls 2.7 holds after the release
-       (MTHP weak, the strong MTHP2 switched out by MTHQ)
+       (MTHP weak)
      - row settling_code_15_mismatch, 25 to 116 cycles (osc_hi, 30 samples at tt,
        extracted core)
    * - R22
@@ -678,8 +678,8 @@ the extracted core unless the cell names another run.
        codes 0 to 7 it could open the clamp during a slow growth, the fault
        of design failures, entry 43
      - medium
-     - MTHQ switches the strong MTHP2 in at codes 0 to 7, which keeps the
-       timeout about 4.7 holds after the release there
+     - MTHQ switched the strong MTHP2 in at codes 0 to 7, which kept the
+       timeout about 4.7 holds after the release there until R27
      - rows start_peak_code_0 and start_peak (tune at every corner, both
        supplies), 1.000 to 1.003 at code 0 and at most 1.001 at code 4; settling and start_peak_mismatch at code 4
        (osc, 30 samples), 27 to 144
@@ -734,3 +734,22 @@ after both reviews and was not given to a reviewer.
      - conditions named in the ports tables and datasheet sections 4, 8
        and 9
      - reading; a 5 ms ramp probe at ss_cold
+
+12 Revision 9 (arm timeout at every code)
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - Code 4, sample 15 at tt, under the arm level, waited for the
+       4.7-hold timeout: 149 cycles after a ramp that VMID and bias follow
+     - medium
+     - 2.7-hold timeout at every code (design failures, entry 47)
+     - row settling_ramp_mismatch (osc_ramp)

@@ -32,14 +32,16 @@ its target, takes the place of the last once the start has begun. The bias of bo
 
 The table below gives the worst figure over the corners tt, ss_cold (ss,
 -40 C) and ff_hot (ff, 85 C), at code 4 and at 3.0 and 3.6 V where a row
-names both ends, from the whole sign-off run of the start-boost revision,
-made on its circuit and benches before they were committed (`signoff run
+names both ends, from the whole sign-off run of the revision that moved the
+arm timeout to 2.7 holds at every code, made on its circuit and benches
+before they were committed (`signoff run
 signoff/thaquadexciter.toml`, its build/signoff/thaquadexciter/spec/table.md). doc/datasheet.md gives every
 row with its typical value, and doc/model.md the Verilog-A model. The drawn
 core (both EX-CCCII cells and the C1/C2 array) runs extracted in the osc,
-tune, agc, drift, recovery and headroom benches, with every other block from
+osc_hi, osc_ramp, tune, agc, drift, recovery and headroom benches, with every other block from
 its schematic; the Source column says which. The mismatch rows give the
-worst of 30 fixed-seed samples at tt and the sample that gave it.
+worst of 30 fixed-seed samples at tt (of the first 15 where the row says
+so) and the sample that gave it.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -49,9 +51,9 @@ worst of 30 fixed-seed samples at tt and the sample that gave it.
 | IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 418.5 nA | ff_hot, 3.0 V | extracted core | met |
 | IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 419.2 nA | ff_hot, 3.6 V | extracted core | met |
 | THD of IO_I | at most 2% | 1.03% | ff_hot | extracted core | met |
-| settling after the ramp (0 to VDD in 10 us; a 5 ms ramp at ss_cold fails) | at most 150 cycles | 70.5 cycles | ss_cold | extracted core | met |
+| settling after the ramp (0 to VDD in 10 us; a 5 ms ramp at ss_cold fails) | at most 150 cycles | 69.5 cycles | ss_cold | extracted core | met |
 | supply current, tt | at most 12 uA | 8.55 uA | tt | extracted core | met |
-| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.06% | tt | extracted core | met |
+| amplitude-loop overshoot, 10% IREF step | at most 25% | 0.05% | ss_cold | extracted core | met |
 | quadrature error at codes 0 and 15 | within 2 deg | -0.18 and -0.72 deg | ff_hot | extracted core | met |
 | THD of IO_I at codes 0 and 15 | at most 2% | 1.52% and 0.89% | ss_cold, tt | extracted core | met |
 | settling at codes 0 and 15 | at most 150 cycles | 82.6 and 48.2 cycles | ss_cold, tt | extracted core | met |
@@ -60,7 +62,8 @@ worst of 30 fixed-seed samples at tt and the sample that gave it.
 | IO_I peak, 30 samples | 320 to 480 nA | 424.0 nA | tt, sample 13 | extracted core | met |
 | IO_Q peak, 30 samples | 320 to 480 nA | 454.7 nA | tt, sample 13 | extracted core | met |
 | THD of IO_I, 30 samples | at most 2% | 1.14% | tt, sample 20 | extracted core | met |
-| settling, 30 samples | at most 150 cycles | 144.2 cycles | tt, sample 15 | extracted core | met |
+| settling, 30 samples | at most 150 cycles | 113.0 cycles | tt, sample 15 | extracted core | met |
+| settling with VMID and both bias currents rising with the supply, code 4, first 15 samples (project) | at most 150 cycles | 115.9 cycles | tt, sample 15 | extracted core | met |
 | Rx spread, 30 samples | sigma/mean at most 0.04 | 0.0322 | tt | schematic | met |
 | C1/C2 spread, 30 samples | sigma/mean at most 0.005 | 0.00015 | tt | schematic | met |
 | rectifier offset, 30 samples | within 8% | 6.34% | tt, sample 21 | schematic | met |
@@ -73,7 +76,7 @@ worst of 30 fixed-seed samples at tt and the sample that gave it.
 | start-up peak, code 4, 30 samples (project) | at most 1.5 | 1.31 | tt, sample 8 | extracted core | met |
 | start-up peak, code 0 (project) | at most 1.5 | 1.003 | ss_cold, 3.0 V | extracted core | met |
 | start-up peak, code 15 (project) | at most 1.5 | 1.53 (1.10 to 1.49 elsewhere) | ff_hot, 3.6 V | extracted core | open |
-| settling at code 15, 30 samples (project) | at most 150 cycles | 115.8 cycles | tt, sample 15 | extracted core | met |
+| settling at code 15, 30 samples (project) | at most 150 cycles | 114.8 cycles | tt, sample 15 | extracted core | met |
 | quadrature error at code 15, 30 samples (project) | within 2 deg | -1.43 deg | tt, sample 9 | extracted core | met |
 | THD of IO_I at code 15, 30 samples (project) | at most 2% | 0.99% | tt, sample 8 | extracted core | met |
 | largest net tail over the DC-stability bound (project) | at most 1 | 0.81 | ss_cold, code 0 | schematic | met |
@@ -91,13 +94,13 @@ boost, every row met). The start-up peak at code 15 is unmet at ff_hot and
 3.6 V and stays open after three recorded attempts (doc/attempts;
 doc/startup_codes.png shows the envelopes at codes 0, 4 and 15). Over the 30
 samples at code 15, which no peak row judges, the start-up peak reaches
-2.34 (osc_hi, sample 8), though every sample settles within 116 cycles. The
+2.35 (osc_hi, sample 8), though every sample settles within 115 cycles. The
 output DC and the THD at tt, both stretch rows, are missed. signoff/pending lists every open row and every part not built yet,
 and CI prints it. The whole run therefore ends SIGNOFF OPEN (every failing
 item is on that list), which is not a sign-off. The core's own
 configuration (signoff/core.toml: DRC, LVS and the path phase of the core)
 ends SIGNOFF PASS. On 8 cores the whole CI of the previous revision took
-about 2520 s, most of it in the two sign-off runs.
+about 2640 s, most of it in the two sign-off runs.
 
 ## 3 Ports
 
@@ -128,7 +131,7 @@ hand-written SPICE.
 | rectifier | class-AB current-mode full-wave rectifier with a slow DC servo at its input |
 | amp_integrator | PI loop: 1/100 integral path (unit devices in series), proportional path (gain 2) with ripple filter precharged during the hold, a 0.7 copy of IREF into the tail, fast attack above 2 IREF (1.19 IREF while BOFF is high), PTAT feed-forward and offset, all summed in one diode under one limit of 11 Ib on the net tail; arm detector with latch, watchdog on the filter node, amplitude-lost watchdog once armed (at codes 8 to 15 only until BOFF falls); start boost at codes 8 to 15 once BOFF falls, which lowers the net tail in proportion to the shortfall of the rectified current under half its target |
 | bias_mirror | code switching and one copy of Ib for each branch; twice the rectifier bias at codes 8 to 15 |
-| startup | hold of A, B and C_int, release timer, seed, node watchdog, restart latch that repeats the whole hold, servo reset for the first half of the hold, clamp of C_int to its start level (0.95 BIASOK less 0.16 IREF, and 0.04 BIASOK more at codes 8 to 15) until the arm or the arm timeout (about 4.7 holds after the release at codes 0 to 7 and 2.7 at codes 8 to 15); BOFF, which falls about one hold after the release, ends the start share of the fast attack and enables the start boost |
+| startup | hold of A, B and C_int, release timer, seed, node watchdog, restart latch that repeats the whole hold, servo reset for the first half of the hold, clamp of C_int to its start level (0.95 BIASOK less 0.16 IREF, and 0.04 BIASOK more at codes 8 to 15) until the arm or the arm timeout, about 2.7 holds after the release; BOFF, which falls about one hold after the release, ends the start share of the fast attack and enables the start boost |
 
 ## 5 Use
 

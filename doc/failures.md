@@ -519,3 +519,19 @@ ground, ran through, and so did the loop deck with that shunt (probes,
 extracted core). The transient decks and the loop deck now carry rshunt =
 1e12, 1 pA at 1 V, about 0.1% of the 1 nA that the integral path of C_int
 carries.
+
+## 47. A code-4 sample that waited for the arm timeout
+Sample 15 of the fixed-seed samples at tt and code 4 grew after the release
+to about a third of its amplitude and held there, under the arm level: its
+start tail lay just under its critical tail, so the proportional path
+balanced the growth early. C_int stayed clamped until the arm timeout, which
+at codes 0 to 7 came about 4.7 holds after the release, and the sample
+settled 149.2 cycles after the ramp with VMID and both bias currents rising
+with the supply (osc_ramp, extracted core; the osc bench read 144.2, since
+its 1.2 ms record ended while the amplitude still rose). MTHP2 and its switch
+MTHQ are gone, so the timeout falls about 2.7 holds after the release at
+every code, as it did at codes 8 to 15. The sample then settles in 115.9
+cycles (osc_ramp) and 113.0 (osc), and sample 24, which also waited, in 112.0
+instead of 139.3 (osc). A start that grows arms long before the new timeout:
+0.2 to 0.7 holds after the release at code 0 at every corner and both
+supplies (probes of the whole oscillator at code 0, extracted core).
