@@ -535,7 +535,7 @@ N 1220 1350 1220 1380 {}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l523 lab=VSS}
 T {arm latch: once armed, ARM stays low until the next hold pulls it up through MAR, so a collapse of the amplitude leaves the integral path free to restart the growth} 1160 1420 0 0 0.2 0.2 {}
 
-T {Amplitude-lost watchdog: once armed, an amplitude under 0.125 of its target empties the release timer, so a dead oscillation restarts through the hold. At codes 8 to 15 the start boost takes its place once BOFF has fallen, because a start that the boost holds under this level would restart into the same start} 4000 680 0 0 0.3 0.3 {}
+T {Amplitude-lost watchdog: once armed, an amplitude under 0.125 of its target empties the release timer, so a dead oscillation restarts through the hold. At codes 8 to 15 it is off once BOFF has fallen, because a start that the boost holds under this level would restart into the same start; an oscillation that dies there later regrows through the boost or, where the boost cannot regrow it, through the integral path} 4000 680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4100 800 0 0 {name=MAL2 w=0.75u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4080 800 0 0 {name=l_mal2g lab=PREF}
 C {devices/lab_pin.sym} 4120 770 2 0 {name=l_mal2s lab=VDD}

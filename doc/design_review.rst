@@ -579,7 +579,8 @@ each.
        gated, because the rail kicks themselves set the envelope, and every
        dead oscillation now restarts through the power-up sequence, whose
        peak the start-up rows hold (at codes 8 to 15, since revision 8, the
-       start boost regrows it once BOFF has fallen, R24)
+       start boost or, where it cannot, the integral path regrows it once
+       BOFF has fallen, R24 and R28)
      - row restart_hold
 
 The fixes of R13 to R16 were given to a second reviewer who had no part in
@@ -698,7 +699,8 @@ the extracted core unless the cell names another run.
        there, and a restart rests on the boost
      - medium
      - confirmed by reading; the amplitude-lost restart is off there once
-       BOFF falls, and a dead oscillation regrows through the boost
+       BOFF falls, and a dead oscillation regrows through the boost or,
+       where the boost cannot regrow it, through the integral path (R28)
      - rows recovery and restart_hold at code 15 (recovery at every
        corner), recovered at each, restart hold 1.40 to 2.08 times the
        power-up hold
@@ -753,3 +755,10 @@ after both reviews and was not given to a reviewer.
      - medium
      - 2.7-hold timeout at every code (design failures, entry 47)
      - row settling_ramp_mismatch (osc_ramp)
+   * - R28
+     - 1 ms ramp, codes 8 to 15, tt and ff_hot: the oscillation dies before
+       the ramp ends; the boost does not regrow it, the integral path does,
+       milliseconds later
+     - medium
+     - not fixed; ports tables, datasheet section 4
+     - reading

@@ -10,9 +10,12 @@ as the only resistance in the loop. An amplitude loop (full-wave current
 rectifier, PI integrator, loss pair across C1) holds the amplitude to a
 reference current, and a start-up block holds the core until the bias is up
 and restarts it through the same hold if a node runs to a rail, the
-proportional path runs away or the amplitude is lost after the arm; at codes
-8 to 15 a start boost, which lowers the tail while the amplitude is under half
-its target, takes the place of the last once the start has begun. The bias of both cells is
+proportional path runs away or the amplitude is lost after the arm. At codes
+8 to 15 that last restart is off once BOFF falls, about one hold after the
+release, and from then a start boost lowers the tail while the amplitude is
+under half its target. The boost speeds a slow start; it does not restart the
+core, and an oscillation that dies after BOFF has fallen may regrow only
+through the integral path, milliseconds later. The bias of both cells is
 (4 + code) x 25 nA of a PTAT input current.
 
 ## 1 Block diagram
@@ -51,7 +54,7 @@ so) and the sample that gave it.
 | IO_I peak, 3.0 and 3.6 V | 320 to 480 nA | 418.5 nA | ff_hot, 3.0 V | extracted core | met |
 | IO_Q peak, 3.0 and 3.6 V | 320 to 480 nA | 419.2 nA | ff_hot, 3.6 V | extracted core | met |
 | THD of IO_I | at most 2% | 1.03% | ff_hot | extracted core | met |
-| settling after the ramp (0 to VDD in 10 us; a 5 ms ramp at ss_cold fails) | at most 150 cycles | 69.5 cycles | ss_cold | extracted core | met |
+| settling after the ramp (0 to VDD in 10 us; a 5 ms ramp at ss_cold fails, and at codes 8 to 15 a 1 ms ramp at tt and ff_hot) | at most 150 cycles | 69.5 cycles | ss_cold | extracted core | met |
 | supply current, tt | at most 12 uA | 8.55 uA | tt | extracted core | met |
 | amplitude-loop overshoot, 10% IREF step | at most 25% | 0.05% | ss_cold | extracted core | met |
 | quadrature error at codes 0 and 15 | within 2 deg | -0.18 and -0.72 deg | ff_hot | extracted core | met |
@@ -108,7 +111,7 @@ The top cell `thaquadexciter` (spice/thaquadexciter.spice) has these ports.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches, and a 5 ms ramp at ss_cold fails the 150-cycle settling row |
+| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches. Slower ramps fail the 150-cycle settling row: a 5 ms ramp at ss_cold, and at codes 8 to 15 a 1 ms ramp at tt and ff_hot too, where the oscillation that starts during the ramp dies before the ramp ends and regrows only milliseconds later (datasheet, section 4) |
 | VSS | ground | substrate and capacitor ground |
 | VMID | input | 1.65 V reference of the host, source impedance up to 1 kohm |
 | IPTAT | input | 100 nA at 27 C, PTAT, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |

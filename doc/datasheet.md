@@ -13,9 +13,11 @@ f0 follows the bias.
 An amplitude loop (full-wave current rectifier, PI integrator and a loss pair across C1)
 holds the amplitude to the IREF input. A start-up block holds the core until the bias is
 up, releases it with a seed, and repeats the whole hold if a node runs to a rail, the
-proportional path runs away or the amplitude is lost; at codes 8 to 15 a start boost,
-which lowers the tail while the amplitude is under half its target, takes the place of
-the last once the start has begun. Both cells are biased with
+proportional path runs away or the amplitude is lost. At codes 8 to 15 that last restart
+is off once BOFF falls, about one hold after the release, and from then a start boost
+lowers the tail while the amplitude is under half its target. The boost speeds a slow
+start; it does not restart the core, and an oscillation that dies after BOFF has fallen
+may regrow only through the integral path, milliseconds later. Both cells are biased with
 (4 + code) x 25 nA of the PTAT input, which is 200 nA at code 4.
 
 At tt and code 4 the oscillator runs at 191.47 kHz with 407.5 nA peak on IO_I and draws 8.5465 uA (28.204 uW at 3.3 V) on the extracted core. This datasheet is written by doc/datasheet.py, and every value in it is taken from the whole sign-off run of the arm-timeout revision, made before its commit, which ended OPEN for the top and PASS for the core.
@@ -42,7 +44,7 @@ The top cell thaquadexciter has the ports below.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches, and a 5 ms ramp at ss_cold fails the 150-cycle settling row (section 4) |
+| VDD | supply | 3.0 to 3.6 V, 3.3 V typical; the figures hold for a ramp from 0 to VDD in 10 us, as in the testbenches. Slower ramps fail the 150-cycle settling row: a 5 ms ramp at ss_cold, and at codes 8 to 15 a 1 ms ramp at tt and ff_hot too, where the oscillation that starts during the ramp dies before the ramp ends and regrows only milliseconds later (section 4) |
 | VSS | ground | substrate and capacitor ground |
 | VMID | input | 1.65 V reference of the host, source impedance up to 1 kohm, X ports return here |
 | IPTAT | input | 100 nA at 27 C, PTAT, into an NMOS diode; the figures are taken with a 100 nA source that has 1 Gohm to VDD beside it |
@@ -55,7 +57,7 @@ The top cell thaquadexciter has the ports below.
 
 The sign-off runs at the corners below. Every row runs at code 4 unless its condition names a code, and at the supply of its corner unless it names one.
 
-The settling rows count cycles after a supply ramp from 0 to VDD in 10 us, as in the testbenches, and hold for that ramp only. VMID and both bias currents are present from the start of the record in every bench but osc_ramp, where they rise with the supply over the same ramp. In a probe of the osc deck at ss_cold and code 4 on the extracted core, with VDD ramped from 0 to 3.0 V in 5 ms and VMID and both bias currents rising with it, the clamp of C_int opened before the core could oscillate, the integrator ran C_int down to 0.04 V, and the oscillation that began near 2.3 V reached 720 nA, 1.83 times its settled amplitude, while C_int climbed back. It settled 274 cycles after the end of the ramp, so a 5 ms ramp at ss_cold fails the 150-cycle settling row.
+The settling rows count cycles after a supply ramp from 0 to VDD in 10 us, as in the testbenches, and hold for that ramp only. VMID and both bias currents are present from the start of the record in every bench but osc_ramp, where they rise with the supply over the same ramp. In a probe of the osc deck at ss_cold and code 4 on the extracted core, with VDD ramped from 0 to 3.0 V in 5 ms and VMID and both bias currents rising with it, the clamp of C_int opened before the core could oscillate, the integrator ran C_int down to 0.04 V, and the oscillation that began near 2.3 V reached 720 nA, 1.83 times its settled amplitude, while C_int climbed back. It settled 274 cycles after the end of the ramp, so a 5 ms ramp at ss_cold fails the 150-cycle settling row. At codes 8 to 15 a 1 ms ramp fails it at tt and ff_hot too, with VMID and both bias currents rising with the supply: the oscillation that starts during the ramp dies before the ramp ends and regrows only milliseconds later. At ff_hot and code 15 the hold is released while VDD is still far under its final value; the oscillation grows, BOFF falls, and the oscillation dies as the supply and the bias keep rising. The amplitude-lost restart is off once BOFF has fallen and the start boost does not regrow the oscillation, so it regrows only once the integral path has brought C_int down, and overshoots.
 
 | Corner  | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---------|---------|---------|-----------------|--------------------------|
