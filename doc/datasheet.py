@@ -444,9 +444,9 @@ def render(data):
               [[name, corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
                 corner.get("cap", "typical")] for name, corner in corners.items()]))
     add("In the osc, osc_hi, osc_ramp, tune, agc, drift, recovery and headroom benches "
-        "the core (both "
-        "EX-CCCII cells and the C1/C2 arrays) is extracted from the layout and every other "
-        "block is a schematic. The rx, pathphase, cellheadroom and rect benches place cells "
+        "the core (both EX-CCCII cells and the C1/C2 arrays) is extracted from the layout "
+        "and every other block is a schematic. The rx, pathphase, cellheadroom and rect "
+        "benches place cells "
         "alone from their schematics, and capratio contains the capacitor arrays of the kit. "
         "Limit, Worst, Where, Least, Greatest and Status are printed as the sign-off gives "
         "them. Stretch rows do not stop the sign-off. The table below lists every row that "
